@@ -1,0 +1,276 @@
+front_end: input buffers, encoder gates and converters at 2.5 Gbaud
+
+.param vdrv_level={vdd < 1.7 ? 0.90 : vdd > 1.9 ? 0.76 : 0.82}
+
+* supplies, the chain alone on vdd so that i18_ma is its own
+vdd vdd 0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
+vdrv vdrv 0 {vdrv_level}
+vcs vcs 0 0.3
+
+* vbn from one diode-connected unit
+ibias vdd_bias vbn 50u
+xmbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* levels 0 0 0 0, then a de Bruijn sequence of the four levels twice, then 0
+* level 0 1 2 3 is AB 00 01 11 10, so every ordered pair of levels occurs
+vbita bita 0 pwl(0p 0 2400p 0 2480p 1 2800p 1 2880p 0 3200p 0 3280p 1 3600p 1 3680p 0 4400p 0 4480p 1 4800p 1 4880p 0 5200p 0 5280p 1 7200p 1 7280p 0 8800p 0 8880p 1 9200p 1 9280p 0 9600p 0 9680p 1 10000p 1 10080p 0 10800p 0 10880p 1 11200p 1 11280p 0 11600p 0 11680p 1 13600p 1 13680p 0)
+vbitb bitb 0 pwl(0p 0 1600p 0 1680p 1 2000p 1 2080p 0 2400p 0 2480p 1 2800p 1 2880p 0 3600p 0 3680p 1 5200p 1 5280p 0 5600p 0 5680p 1 6400p 1 6480p 0 8000p 0 8080p 1 8400p 1 8480p 0 8800p 0 8880p 1 9200p 1 9280p 0 10000p 0 10080p 1 11600p 1 11680p 0 12000p 0 12080p 1 12800p 1 12880p 0)
+
+* MCML legs from 50 ohm sources
+bsap sap 0 v = {vdd} - 0.4 + 0.4*v(bita)
+bsan san 0 v = {vdd} - 0.4*v(bita)
+bsbp sbp 0 v = {vdd} - 0.4 + 0.4*v(bitb)
+bsbn sbn 0 v = {vdd} - 0.4*v(bitb)
+rsap sap ina_p 50
+rsan san ina_n 50
+rsbp sbp inb_p 50
+rsbn sbn inb_n 50
+
+* buffers and encoder, wired as in the top level
+xbufa ina_p ina_n a_p a_n vbn vdd 0 mcml_buf
+xbufb inb_p inb_n b_p b_n vbn vdd 0 mcml_buf
+xgx a_p b_p x_p x_n vbn vdd 0 mcml_gate
+xgy a_p 0 y_p y_n vbn vdd 0 mcml_gate
+xgz a_n b_p z_n z_p vbn vdd 0 mcml_gate
+
+* converters
+xcx x_p x_n on_x onb_x vbn vdd 0 cml2cmos
+xcy y_p y_n on_y onb_y vbn vdd 0 cml2cmos
+xcz z_p z_n on_z onb_z vbn vdd 0 cml2cmos
+
+* wire estimates, 10 fF between cells and 20 fF on each converter output
+cwap a_p 0 10f
+cwan a_n 0 10f
+cwbp b_p 0 10f
+cwbn b_n 0 10f
+cwxp x_p 0 10f
+cwxn x_n 0 10f
+cwyp y_p 0 10f
+cwyn y_n 0 10f
+cwzp z_p 0 10f
+cwzn z_n 0 10f
+cwonx on_x 0 20f
+cwonbx onb_x 0 20f
+cwony on_y 0 20f
+cwonby onb_y 0 20f
+cwonz on_z 0 20f
+cwonbz onb_z 0 20f
+
+* drive inverter of each slice as load: pull-up and pull-down on onb, helper on on
+xpux g_x onb_x vdrv vdrv sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xpdx g_x onb_x 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xhex vdrv on_x g_x 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpuy g_y onb_y vdrv vdrv sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xpdy g_y onb_y 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xhey vdrv on_y g_y 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpuz g_z onb_z vdrv vdrv sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xpdz g_z onb_z 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xhez vdrv on_z g_z 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* modulation gate of each slice, 100 um of nfet_01v8 at L 0.15
+xmodx vcs g_x 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xmody vcs g_y 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xmodz vcs g_z 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+
+.save v(vdd) v(ina_p) v(ina_n) v(inb_p) v(inb_n) v(a_p) v(b_p) v(x_p) v(x_n) v(y_p) v(y_n) v(z_p) v(z_n)
+.save v(on_x) v(onb_x) v(on_y) v(onb_y) v(on_z) v(onb_z) v(g_x) v(g_y) v(g_z) i(vdd)
+.save v(xcx.bp) v(xcy.bp) v(xcz.bp) v(xcx.bn) v(xcx.mp) v(xcx.mn) v(xcx.inps) v(xcx.inns) v(xgx.vref)
+.save @m.xbufa.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xbufa.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbufb.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xbufb.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xgx.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xgx.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xgy.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xgy.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xgz.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xgz.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+
+.control
+set num_threads=1
+tran 2p 14n
+
+* tail margins over the run, Vds and Vdsat as the BSIM4 model reports them
+let tail_min = 1
+let m_bufa = @m.xbufa.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xbufa.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let m_bufb = @m.xbufb.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xbufb.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let m_gx = @m.xgx.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xgx.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+let m_gy = @m.xgy.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xgy.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+let m_gz = @m.xgz.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xgz.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+foreach tail m_bufa m_bufb m_gx m_gy m_gz
+  meas tran mtail min $tail from=0.2n to=14n
+  if mtail < tail_min
+    let tail_min = mtail
+  end
+  echo "tail_$tail = $&mtail"
+end
+let tm = 1000*tail_min
+echo "tail_margin_mv = $&tm"
+
+* settled converter stage levels: all bits low at 1.5 ns, all high at 7.15 ns
+let conv_low = 0
+let conv_high = 2
+let amp_x = v(xcx.bp)
+let amp_y = v(xcy.bp)
+let amp_z = v(xcz.bp)
+foreach g x y z
+  meas tran lowv find amp_$g at=1.5n
+  meas tran highv find amp_$g at=7.15n
+  if lowv > conv_low
+    let conv_low = lowv
+  end
+  if highv < conv_high
+    let conv_high = highv
+  end
+end
+echo "conv_low_v = $&conv_low"
+echo "conv_high_v = $&conv_high"
+
+* current from vdd
+meas tran ivdd avg i(vdd) from=0.2n to=14n
+let i18 = -1000*ivdd
+echo "i18_ma = $&i18"
+
+* symbol bits, one a symbol of 400 ps, edges start at k*400 ps
+compose bits_a values 0 0 0 0 0 0 1 0 1 0 0 1 0 1 1 1 1 1 0 0 0 0 1 0 1 0 0 1 0 1 1 1 1 1 0
+compose bits_b values 0 0 0 0 1 0 1 0 0 1 1 1 1 0 1 1 0 0 0 0 1 0 1 0 0 1 1 1 1 0 1 1 0 0 0
+let bits_x = bits_a + bits_b - bits_a*bits_b
+let bits_y = bits_a
+let bits_z = bits_a*(1 - bits_b)
+let nsym = length(bits_a)
+meas tran vsupply find v(vdd) at=1n
+let vhalf = vsupply/2
+let vdiff_a = v(ina_p) - v(ina_n)
+let vdiff_b = v(inb_p) - v(inb_n)
+
+* delays from the input crossing to on at vdd/2, and on against onb
+* Output crossings are searched 100 to 500 ps after the symbol edge, so a legal edge of
+* the neighbouring symbols cannot be taken for a glitch while delays stay in that window.
+let ton_max = 0
+let toff_max = 0
+let ton_min = 1
+let toff_min = 1
+let pair_max = 0
+let glitch_max = 0
+let missed = 0
+let ton_mean_max = 0
+let ton_mean_min = 1
+let toff_mean_max = 0
+let toff_mean_min = 1
+foreach g x y z
+  let bits = bits_$g
+  let on_sum = 0
+  let off_sum = 0
+  let on_count = 0
+  let off_count = 0
+  let k = 1
+  while k < nsym
+    let t_edge = k*400p
+    let t_from = t_edge + 100p
+    let t_to = t_edge + 500p
+    let now = bits[k]
+    let before = bits[k-1]
+    let a_now = bits_a[k]
+    let a_before = bits_a[k-1]
+    if now <> before
+      let t_in = -1
+      let t_out = -1
+      let t_outb = -1
+      if a_now <> a_before
+        meas tran t_in when vdiff_a=0 cross=1 from=$&t_edge to=$&t_from
+      else
+        meas tran t_in when vdiff_b=0 cross=1 from=$&t_edge to=$&t_from
+      end
+      meas tran t_out when v(on_$g)=$&vhalf cross=1 from=$&t_from to=$&t_to
+      meas tran t_outb when v(onb_$g)=$&vhalf cross=1 from=$&t_from to=$&t_to
+      if t_in < 0 | t_out < 0 | t_outb < 0
+        let missed = missed + 1
+      else
+        let delay = t_out - t_in
+        let pair = abs(t_out - t_outb)
+        if pair > pair_max
+          let pair_max = pair
+        end
+        if now > 0.5
+          let on_sum = on_sum + delay
+          let on_count = on_count + 1
+          if delay > ton_max
+            let ton_max = delay
+          end
+          if delay < ton_min
+            let ton_min = delay
+          end
+        else
+          let off_sum = off_sum + delay
+          let off_count = off_count + 1
+          if delay > toff_max
+            let toff_max = delay
+          end
+          if delay < toff_min
+            let toff_min = delay
+          end
+        end
+      end
+    else
+      let t_g1 = -1
+      let t_g2 = -1
+      meas tran t_g1 when v(on_$g)=$&vhalf cross=1 from=$&t_from to=$&t_to
+      if t_g1 > 0
+        let t_back = t_g1 + 1p
+        let t_end = t_edge + 900p
+        meas tran t_g2 when v(on_$g)=$&vhalf cross=1 from=$&t_back to=$&t_end
+        let width = 400p
+        if t_g2 > 0
+          let width = t_g2 - t_g1
+        end
+        if width > glitch_max
+          let glitch_max = width
+        end
+      end
+    end
+    let k = k + 1
+  end
+  let on_mean = on_sum/on_count
+  let off_mean = off_sum/off_count
+  let on_mean_ps = 1e12*on_mean
+  let off_mean_ps = 1e12*off_mean
+  echo "ton_mean_$g = $&on_mean_ps"
+  echo "toff_mean_$g = $&off_mean_ps"
+  if on_mean > ton_mean_max
+    let ton_mean_max = on_mean
+  end
+  if on_mean < ton_mean_min
+    let ton_mean_min = on_mean
+  end
+  if off_mean > toff_mean_max
+    let toff_mean_max = off_mean
+  end
+  if off_mean < toff_mean_min
+    let toff_mean_min = off_mean
+  end
+end
+
+* figures
+let ton_ps = 1e12*ton_max
+let toff_ps = 1e12*toff_max
+let on_off_ps = abs(ton_ps - toff_ps)
+let skew_on = ton_mean_max - ton_mean_min
+let skew_off = toff_mean_max - toff_mean_min
+let skew_ps = 1e12*skew_on
+if skew_off > skew_on
+  let skew_ps = 1e12*skew_off
+end
+let spread_on = ton_max - ton_min
+let spread_off = toff_max - toff_min
+let spread_ps = 1e12*spread_on
+if spread_off > spread_on
+  let spread_ps = 1e12*spread_off
+end
+let on_onb_ps = 1e12*pair_max
+let glitch_ps = 1e12*glitch_max
+echo "missed_edges = $&missed"
+echo "ton_ps = $&ton_ps"
+echo "toff_ps = $&toff_ps"
+echo "on_off_ps = $&on_off_ps"
+echo "skew_ps = $&skew_ps"
+echo "delay_spread_ps = $&spread_ps"
+echo "on_onb_ps = $&on_onb_ps"
+echo "glitch_ps = $&glitch_ps"
+.endc
+.end

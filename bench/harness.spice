@@ -1,0 +1,39 @@
+* supplies, codes, package and VCSEL around blue_ladder
+
+* 1.8 V supply and the 100 uA reference, both drawn from vsupply
+vsupply vdd 0 {vdd}
+iref vdd iref 100u
+
+* modulation return, measured apart
+vreturn vssm 0 0
+
+* code pins, bit k of each code
+vbias0 bias_0 0 {vdd*(floor(bias_code/1)-2*floor(bias_code/2))}
+vbias1 bias_1 0 {vdd*(floor(bias_code/2)-2*floor(bias_code/4))}
+vbias2 bias_2 0 {vdd*(floor(bias_code/4)-2*floor(bias_code/8))}
+vbias3 bias_3 0 {vdd*(floor(bias_code/8)-2*floor(bias_code/16))}
+vmod0 mod_0 0 {vdd*(floor(mod_code/1)-2*floor(mod_code/2))}
+vmod1 mod_1 0 {vdd*(floor(mod_code/2)-2*floor(mod_code/4))}
+vmod2 mod_2 0 {vdd*(floor(mod_code/4)-2*floor(mod_code/8))}
+vmod3 mod_3 0 {vdd*(floor(mod_code/8)-2*floor(mod_code/16))}
+
+* anode supply through its bond wire, 1 nH with Q 20 at 2.5 GHz
+vanodesupply anode_supply 0 {vanode}
+rwire_anode anode_supply anode_wire 0.785
+lwire_anode anode_wire vanode 1n
+
+* VCSEL: 1.5 V knee with no temperature coefficient, 61 ohm, 85 fF
+vknee vanode junction 1.5
+djunction junction series dvcsel
+rseries series cathode 61
+cjunction vanode series 85f
+.model dvcsel d(is=1e-4 n=0.1 xti=0 eg=0.01)
+
+* cathode bond wire and pad
+lwire_cathode cathode cathode_wire 1n
+rwire_cathode cathode_wire out 0.785
+cpad out 0 150f
+
+* driver
+xdut ina_p ina_n inb_p inb_n bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3
++ iref out vanode vdd 0 vssm blue_ladder

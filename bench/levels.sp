@@ -1,0 +1,110 @@
+blue_ladder settled levels
+.include ../spice/blue_ladder.spice
+.include harness.spice
+.param bias_code=10 mod_code=10
+
+* four symbols held 3 ns each: AB = 00, 01, 11, 10 (Gray levels 0 to 3), 80 ps edges, 50 ohm legs
+vhigh input_high 0 {vdd}
+va_p input_high sa_p pwl(0 0.4 5.96n 0.4 6.04n 0 100n 0)
+va_n input_high sa_n pwl(0 0 5.96n 0 6.04n 0.4 100n 0.4)
+vb_p input_high sb_p pwl(0 0.4 2.96n 0.4 3.04n 0 8.96n 0 9.04n 0.4 100n 0.4)
+vb_n input_high sb_n pwl(0 0 2.96n 0 3.04n 0.4 8.96n 0.4 9.04n 0 100n 0)
+rsa_p sa_p ina_p 50
+rsa_n sa_n ina_n 50
+rsb_p sb_p inb_p 50
+rsb_n sb_n inb_n 50
+
+.save vdd i(vknee) i(vreturn) xdut.vg_fol xdut.vg_mod xdut.vdrv_x xdut.vdrv_y xdut.vdrv_z
+.save xdut.xcore.cs_x xdut.xcore.cs_y xdut.xcore.cs_z
+
+.control
+set num_threads=1
+option method=gear
+tran 5p 12n 0 20p
+
+* settled level currents over the last 0.5 ns of each symbol
+meas tran il0 avg i(vknee) from=2.4n to=2.9n
+meas tran il1 avg i(vknee) from=5.4n to=5.9n
+meas tran il2 avg i(vknee) from=8.4n to=8.9n
+meas tran il3 avg i(vknee) from=11.4n to=11.9n
+let l0 = il0*1e3
+let l1 = il1*1e3
+let l2 = il2*1e3
+let l3 = il3*1e3
+let step1 = l1 - l0
+let step2 = l2 - l1
+let step3 = l3 - l2
+let step_min = step1
+let step_max = step1
+if step2 < step_min
+  let step_min = step2
+end
+if step3 < step_min
+  let step_min = step3
+end
+if step2 > step_max
+  let step_max = step2
+end
+if step3 > step_max
+  let step_max = step3
+end
+let ratio = step_min/step_max
+echo "l0_ma = $&l0"
+echo "l1_ma = $&l1"
+echo "l2_ma = $&l2"
+echo "l3_ma = $&l3"
+echo "step_min_ma = $&step_min"
+echo "step_max_ma = $&step_max"
+echo "step_ratio = $&ratio"
+
+* switched-device return at the lowest symbol
+meas tran ireturn0 avg i(vreturn) from=2.4n to=2.9n
+let switched = abs(ireturn0)*1e6
+echo "switched_l0_ua = $&switched"
+
+* headroom at the top symbol, all three slices on
+meas tran csx3 avg xdut.xcore.cs_x from=11.4n to=11.9n
+meas tran csy3 avg xdut.xcore.cs_y from=11.4n to=11.9n
+meas tran csz3 avg xdut.xcore.cs_z from=11.4n to=11.9n
+let vcs_min = csx3
+if csy3 < vcs_min
+  let vcs_min = csy3
+end
+if csz3 < vcs_min
+  let vcs_min = csz3
+end
+echo "vcs_min_v = $&vcs_min"
+echo "vcs_x_v = $&csx3"
+echo "vcs_y_v = $&csy3"
+echo "vcs_z_v = $&csz3"
+meas tran folmax max xdut.vg_fol from=1n to=12n
+meas tran vddnow avg v(vdd) from=1n to=12n
+let margin = vddnow - folmax
+echo "vfol_margin_v = $&margin"
+
+* drive supply error against the modulation mirror gate, each slice at each symbol
+meas tran gmod0 avg xdut.vg_mod from=2.4n to=2.9n
+meas tran gmod3 avg xdut.vg_mod from=11.4n to=11.9n
+meas tran dx0 avg xdut.vdrv_x from=2.4n to=2.9n
+meas tran dy0 avg xdut.vdrv_y from=2.4n to=2.9n
+meas tran dz0 avg xdut.vdrv_z from=2.4n to=2.9n
+meas tran dx3 avg xdut.vdrv_x from=11.4n to=11.9n
+meas tran dy3 avg xdut.vdrv_y from=11.4n to=11.9n
+meas tran dz3 avg xdut.vdrv_z from=11.4n to=11.9n
+let errors = unitvec(6)
+let errors[0] = abs(dx0-gmod0)
+let errors[1] = abs(dy0-gmod0)
+let errors[2] = abs(dz0-gmod0)
+let errors[3] = abs(dx3-gmod3)
+let errors[4] = abs(dy3-gmod3)
+let errors[5] = abs(dz3-gmod3)
+let worst_vdrv_error = 1e3*vecmax(errors)
+echo "vdrv_error_mv = $&worst_vdrv_error"
+let offset_x = 1e3*(dx3-gmod3)
+let offset_y = 1e3*(dy3-gmod3)
+let offset_z = 1e3*(dz3-gmod3)
+echo "vdrv_offset_x_mv = $&offset_x"
+echo "vdrv_offset_y_mv = $&offset_y"
+echo "vdrv_offset_z_mv = $&offset_z"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""blue-ladder PAM-4 VCSEL driver: stimulus and eye measurement."""

@@ -1,0 +1,69 @@
+* blue_ladder top level
+
+.subckt blue_ladder ina_p ina_n inb_p inb_n bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3
++ iref out vanode vdd vss vssm
+
+* input buffers
+xbufa ina_p ina_n a_p a_n vbn vdd vss mcml_buf
+xbufb inb_p inb_n b_p b_n vbn vdd vss mcml_buf
+
+* thermometer encoder, single-level gates on one leg of each input
+* X = A OR B
+xgatex a_p b_p x_p x_n vbn vdd vss mcml_gate
+* Y = A, second input held low so that its delay and load match X
+xgatey a_p vss y_p y_n vbn vdd vss mcml_gate
+* Z = A AND NOT B, taken as NOT (NOT A OR B)
+xgatez a_n b_p z_n z_p vbn vdd vss mcml_gate
+
+* converters and drive inverters
+xconvx x_p x_n on_x onb_x vbn vdd vss cml2cmos
+xconvy y_p y_n on_y onb_y vbn vdd vss cml2cmos
+xconvz z_p z_n on_z onb_z vbn vdd vss cml2cmos
+xdrivex on_x onb_x vdrv_x gate_x vss drive_inv
+xdrivey on_y onb_y vdrv_y gate_y vss drive_inv
+xdrivez on_z onb_z vdrv_z gate_z vss drive_inv
+
+* output slices and followers
+xcore gate_x gate_y gate_z vdrv_x vdrv_y vdrv_z vg_fol vrep vg_bias vcasc vbn out vdd vss vssm out_core
+
+* follower reference loop
+xref vg_mod vrep vg_fol vbn vdd vss drv_ref
+
+* bias and code mirrors
+xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vcasc vbn vanode vdd vss bias_dac
+
+* anode rail decoupling
+xdecap vanode vss anode_decap
+
+* estimated wire loads
+* Signal nets between cells are about 50 um of metal 2 (10 fF), the gate and vdrv lines run the
+* length of the slice row (30 fF), and the bias lines cross the macro (60 fF).
+cw_ap a_p vss 10f
+cw_an a_n vss 10f
+cw_bp b_p vss 10f
+cw_bn b_n vss 10f
+cw_xp x_p vss 10f
+cw_xn x_n vss 10f
+cw_yp y_p vss 10f
+cw_yn y_n vss 10f
+cw_zp z_p vss 10f
+cw_zn z_n vss 10f
+cw_onx on_x vss 10f
+cw_ony on_y vss 10f
+cw_onz on_z vss 10f
+cw_onbx onb_x vss 10f
+cw_onby onb_y vss 10f
+cw_onbz onb_z vss 10f
+cw_gx gate_x vss 30f
+cw_gy gate_y vss 30f
+cw_gz gate_z vss 30f
+cw_dx vdrv_x vss 30f
+cw_dy vdrv_y vss 30f
+cw_dz vdrv_z vss 30f
+cw_fol vg_fol vss 60f
+cw_rep vrep vss 30f
+cw_gmod vg_mod vss 60f
+cw_gbias vg_bias vss 60f
+cw_casc vcasc vss 60f
+cw_vbn vbn vss 60f
+.ends blue_ladder

@@ -1,0 +1,69 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 -780 0 0 {name=p1 lab=vg_mod}
+C {devices/ipin.sym} -400 -760 0 0 {name=p2 lab=vrep}
+C {devices/opin.sym} -400 -740 0 0 {name=p3 lab=vg_fol}
+C {devices/ipin.sym} -400 -720 0 0 {name=p4 lab=vbn}
+C {devices/iopin.sym} -400 -700 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -400 -680 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MT L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l1 lab=tail}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l2 lab=vbn}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l4 lab=vss}
+T {tail, 30 uA at vbn} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=MA L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -180 70 0 0 {name=l5 lab=na}
+C {devices/lab_pin.sym} -220 100 0 0 {name=l6 lab=vrep}
+C {devices/lab_pin.sym} -180 130 0 0 {name=l7 lab=tail}
+C {devices/lab_pin.sym} -180 100 0 0 {name=l8 lab=vss}
+T {pair, L 1 for first-stage gain} -160 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MB L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 70 0 0 {name=l9 lab=n1}
+C {devices/lab_pin.sym} 180 100 0 0 {name=l10 lab=vg_mod}
+C {devices/lab_pin.sym} 220 130 0 0 {name=l11 lab=tail}
+C {devices/lab_pin.sym} 220 100 0 0 {name=l12 lab=vss}
+T {pair, non-inverting side} 240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -150 0 0 {name=MLA L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -180 -180 0 0 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} -220 -150 0 0 {name=l14 lab=na}
+C {devices/lab_pin.sym} -180 -120 0 0 {name=l15 lab=na}
+C {devices/lab_pin.sym} -180 -150 0 0 {name=l16 lab=vdd}
+T {mirror diode, 15 uA, wide so the output matches it at 0.1 V} -160 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -150 0 0 {name=MLB L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -180 0 0 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 180 -150 0 0 {name=l18 lab=na}
+C {devices/lab_pin.sym} 220 -120 0 0 {name=l19 lab=n1}
+C {devices/lab_pin.sym} 220 -150 0 0 {name=l20 lab=vdd}
+T {mirror output} 240 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=MO0 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -180 0 0 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 580 -150 0 0 {name=l22 lab=n1}
+C {devices/lab_pin.sym} 620 -120 0 0 {name=l23 lab=vg_fol}
+C {devices/lab_pin.sym} 620 -150 0 0 {name=l24 lab=vdd}
+T {output, 2x the mirror for zero systematic offset} 640 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -150 0 0 {name=MO1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -180 0 0 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 880 -150 0 0 {name=l26 lab=n1}
+C {devices/lab_pin.sym} 920 -120 0 0 {name=l27 lab=vg_fol}
+C {devices/lab_pin.sym} 920 -150 0 0 {name=l28 lab=vdd}
+T {second output finger} 940 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 300 0 0 {name=MS L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 770 270 0 0 {name=l29 lab=vg_fol}
+C {devices/lab_pin.sym} 730 300 0 0 {name=l30 lab=vbn}
+C {devices/lab_pin.sym} 770 330 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 770 300 0 0 {name=l32 lab=vss}
+T {output sink, same unit as the tail} 790 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 -150 0 0 {name=RZ W=0.35 L=4.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1180 -150 0 0 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 1200 -180 0 0 {name=l34 lab=vg_fol}
+C {devices/lab_pin.sym} 1200 -120 0 0 {name=l35 lab=nz}
+T {Miller zero, about 1/gm of the output} 1240 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 70 0 0 {name=l36 lab=nz}
+C {devices/lab_pin.sym} 1200 130 0 0 {name=l37 lab=n1}
+T {Miller cap, about 1 pF} 1240 40 0 0 0.2 0.2 {}
