@@ -57,6 +57,9 @@ xsz out vcasc vg_bias gate 0 slice_load
 rgate_on gate vg_mod 1e12
 rgate_off gate 0 1
 
+* 1 A AC probe into vcasc, idle in DC
+izout 0 vcasc dc 0 ac 1
+
 .save i(vout) i(vsupply) i(vanodesupply) vg_bias vg_mod vcasc vbn
 .save xsx.cs xdac.sm xdac.sb xdac.sr xdac.rc
 
@@ -106,6 +109,11 @@ echo "vcs_bias_ref_v = $&vcs_bref"
 echo "vcs_vcasc_rep_v = $&vcs_rep"
 echo "idd_ua = $&idd"
 echo "ianode_ua = $&ianode"
+
+* output impedance of vcasc with every slice on
+ac lin 1 100meg 100meg
+let zout = mag(v(vcasc))
+echo "vcasc_zout_ohm = $&zout"
 
 * sweep the code pairs of the bias law
 foreach pair 1010 10 15 1510 1000 1015

@@ -57,30 +57,27 @@ cwonby onb_y 0 20f
 cwonz on_z 0 20f
 cwonbz onb_z 0 20f
 
-* drive inverter of each slice as load: pull-up and pull-down on onb, helper on on
-xpux g_x onb_x vdrv vdrv sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xpdx g_x onb_x 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xhex vdrv on_x g_x 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpuy g_y onb_y vdrv vdrv sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xpdy g_y onb_y 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xhey vdrv on_y g_y 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpuz g_z onb_z vdrv vdrv sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xpdz g_z onb_z 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xhez vdrv on_z g_z 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* drive inverter of each slice as load, on a fixed vdrv
+xdrvx on_x onb_x vdrv g_x vdd 0 drive_inv
+xdrvy on_y onb_y vdrv g_y vdd 0 drive_inv
+xdrvz on_z onb_z vdrv g_z vdd 0 drive_inv
 
-* modulation gate of each slice, 100 um of nfet_01v8 at L 0.15
-xmodx vcs g_x 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-xmody vcs g_y 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-xmodz vcs g_z 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+* modulation gate of each slice, 150 um of nfet_01v8 at L 0.15
+xmodx vcs g_x 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48
+xmody vcs g_y 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48
+xmodz vcs g_z 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48
 
 .save v(vdd) v(ina_p) v(ina_n) v(inb_p) v(inb_n) v(a_p) v(b_p) v(x_p) v(x_n) v(y_p) v(y_n) v(z_p) v(z_n)
 .save v(on_x) v(onb_x) v(on_y) v(onb_y) v(on_z) v(onb_z) v(g_x) v(g_y) v(g_z) i(vdd)
-.save v(xcx.bp) v(xcy.bp) v(xcz.bp) v(xcx.bn) v(xcx.mp) v(xcx.mn) v(xcx.inps) v(xcx.inns) v(xgx.vref)
+.save v(xcx.o) v(xcy.o) v(xcz.o) v(xgx.vref)
 .save @m.xbufa.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xbufa.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xbufb.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xbufb.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xgx.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xgx.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xgy.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xgy.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xgz.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xgz.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xcx.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xcx.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xcy.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xcy.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xcz.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xcz.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 set num_threads=1
@@ -93,7 +90,10 @@ let m_bufb = @m.xbufb.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xbufb.xm3.msky130_f
 let m_gx = @m.xgx.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xgx.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 let m_gy = @m.xgy.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xgy.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 let m_gz = @m.xgz.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xgz.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-foreach tail m_bufa m_bufb m_gx m_gy m_gz
+let m_cx = @m.xcx.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcx.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let m_cy = @m.xcy.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcy.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let m_cz = @m.xcz.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcz.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+foreach tail m_bufa m_bufb m_gx m_gy m_gz m_cx m_cy m_cz
   meas tran mtail min $tail from=0.2n to=14n
   if mtail < tail_min
     let tail_min = mtail
@@ -103,12 +103,12 @@ end
 let tm = 1000*tail_min
 echo "tail_margin_mv = $&tm"
 
-* settled converter stage levels: all bits low at 1.5 ns, all high at 7.15 ns
+* settled converter mirror output levels: all bits low at 1.5 ns, all high at 7.15 ns
 let conv_low = 0
 let conv_high = 2
-let amp_x = v(xcx.bp)
-let amp_y = v(xcy.bp)
-let amp_z = v(xcz.bp)
+let amp_x = v(xcx.o)
+let amp_y = v(xcy.o)
+let amp_z = v(xcz.o)
 foreach g x y z
   meas tran lowv find amp_$g at=1.5n
   meas tran highv find amp_$g at=7.15n
@@ -208,17 +208,14 @@ foreach g x y z
         end
       end
     else
-      let t_g1 = -1
-      let t_g2 = -1
-      meas tran t_g1 when v(on_$g)=$&vhalf cross=1 from=$&t_from to=$&t_to
-      if t_g1 > 0
+      meas tran v_low min v(on_$g) from=$&t_from to=$&t_to
+      meas tran v_high max v(on_$g) from=$&t_from to=$&t_to
+      if (now > 0.5 & v_low < vhalf) | (now < 0.5 & v_high > vhalf)
+        meas tran t_g1 when v(on_$g)=$&vhalf cross=1 from=$&t_from to=$&t_to
         let t_back = t_g1 + 1p
         let t_end = t_edge + 900p
         meas tran t_g2 when v(on_$g)=$&vhalf cross=1 from=$&t_back to=$&t_end
-        let width = 400p
-        if t_g2 > 0
-          let width = t_g2 - t_g1
-        end
+        let width = t_g2 - t_g1
         if width > glitch_max
           let glitch_max = width
         end
@@ -226,8 +223,15 @@ foreach g x y z
     end
     let k = k + 1
   end
-  let on_mean = on_sum/on_count
-  let off_mean = off_sum/off_count
+  * report a gate with no measured edge as 1 us late so that it cannot pass
+  let on_mean = 1e-6
+  let off_mean = 1e-6
+  if on_count > 0
+    let on_mean = on_sum/on_count
+  end
+  if off_count > 0
+    let off_mean = off_sum/off_count
+  end
   let on_mean_ps = 1e12*on_mean
   let off_mean_ps = 1e12*off_mean
   echo "ton_mean_$g = $&on_mean_ps"

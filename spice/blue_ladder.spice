@@ -19,9 +19,9 @@ xgatez a_n b_p z_n z_p vbn vdd vss mcml_gate
 xconvx x_p x_n on_x onb_x vbn vdd vss cml2cmos
 xconvy y_p y_n on_y onb_y vbn vdd vss cml2cmos
 xconvz z_p z_n on_z onb_z vbn vdd vss cml2cmos
-xdrivex on_x onb_x vdrv_x gate_x vss drive_inv
-xdrivey on_y onb_y vdrv_y gate_y vss drive_inv
-xdrivez on_z onb_z vdrv_z gate_z vss drive_inv
+xdrivex on_x onb_x vdrv_x gate_x vdd vss drive_inv
+xdrivey on_y onb_y vdrv_y gate_y vdd vss drive_inv
+xdrivez on_z onb_z vdrv_z gate_z vdd vss drive_inv
 
 * output slices and followers
 xcore gate_x gate_y gate_z vdrv_x vdrv_y vdrv_z vg_fol vrep vg_bias vcasc vbn out vdd vss vssm out_core

@@ -28,42 +28,54 @@ C {devices/lab_pin.sym} 180 100 0 0 {name=l10 lab=vg_mod}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l12 lab=vss}
 T {pair, non-inverting side} 240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -150 0 0 {name=MLA L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -150 0 0 {name=MLA L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -180 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} -220 -150 0 0 {name=l14 lab=na}
 C {devices/lab_pin.sym} -180 -120 0 0 {name=l15 lab=na}
 C {devices/lab_pin.sym} -180 -150 0 0 {name=l16 lab=vdd}
-T {mirror diode, 15 uA, wide so the output matches it at 0.1 V} -160 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -150 0 0 {name=MLB L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror diode at the output's density} -160 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -150 0 0 {name=MLB L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -180 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l18 lab=na}
 C {devices/lab_pin.sym} 220 -120 0 0 {name=l19 lab=n1}
 C {devices/lab_pin.sym} 220 -150 0 0 {name=l20 lab=vdd}
 T {mirror output} 240 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=MO0 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=MO0 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -180 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l22 lab=n1}
 C {devices/lab_pin.sym} 620 -120 0 0 {name=l23 lab=vg_fol}
 C {devices/lab_pin.sym} 620 -150 0 0 {name=l24 lab=vdd}
-T {output, 2x the mirror for zero systematic offset} 640 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -150 0 0 {name=MO1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output finger; weak inversion keeps it saturated at 0.1 V} 640 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -150 0 0 {name=MO1 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -180 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 880 -150 0 0 {name=l26 lab=n1}
 C {devices/lab_pin.sym} 920 -120 0 0 {name=l27 lab=vg_fol}
 C {devices/lab_pin.sym} 920 -150 0 0 {name=l28 lab=vdd}
-T {second output finger} 940 -210 0 0 0.2 0.2 {}
+T {output finger; weak inversion keeps it saturated at 0.1 V} 940 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=MO2 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -180 0 0 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 1180 -150 0 0 {name=l30 lab=n1}
+C {devices/lab_pin.sym} 1220 -120 0 0 {name=l31 lab=vg_fol}
+C {devices/lab_pin.sym} 1220 -150 0 0 {name=l32 lab=vdd}
+T {output finger; weak inversion keeps it saturated at 0.1 V} 1240 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -150 0 0 {name=MO3 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -180 0 0 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 1480 -150 0 0 {name=l34 lab=n1}
+C {devices/lab_pin.sym} 1520 -120 0 0 {name=l35 lab=vg_fol}
+C {devices/lab_pin.sym} 1520 -150 0 0 {name=l36 lab=vdd}
+T {output finger; weak inversion keeps it saturated at 0.1 V} 1540 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 300 0 0 {name=MS L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 770 270 0 0 {name=l29 lab=vg_fol}
-C {devices/lab_pin.sym} 730 300 0 0 {name=l30 lab=vbn}
-C {devices/lab_pin.sym} 770 330 0 0 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 770 300 0 0 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 770 270 0 0 {name=l37 lab=vg_fol}
+C {devices/lab_pin.sym} 730 300 0 0 {name=l38 lab=vbn}
+C {devices/lab_pin.sym} 770 330 0 0 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 770 300 0 0 {name=l40 lab=vss}
 T {output sink, same unit as the tail} 790 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -150 0 0 {name=RZ W=0.35 L=4.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1180 -150 0 0 {name=l33 lab=vss}
-C {devices/lab_pin.sym} 1200 -180 0 0 {name=l34 lab=vg_fol}
-C {devices/lab_pin.sym} 1200 -120 0 0 {name=l35 lab=nz}
-T {Miller zero, about 1/gm of the output} 1240 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 70 0 0 {name=l36 lab=nz}
-C {devices/lab_pin.sym} 1200 130 0 0 {name=l37 lab=n1}
-T {Miller cap, about 1 pF} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 -150 0 0 {name=RZ W=0.35 L=4.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1780 -150 0 0 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 1800 -180 0 0 {name=l42 lab=vg_fol}
+C {devices/lab_pin.sym} 1800 -120 0 0 {name=l43 lab=nz}
+T {Miller zero, about 1/gm of the output} 1840 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 100 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 70 0 0 {name=l44 lab=nz}
+C {devices/lab_pin.sym} 1800 130 0 0 {name=l45 lab=n1}
+T {Miller cap, about 1 pF} 1840 40 0 0 0.2 0.2 {}
