@@ -13,7 +13,7 @@ PYTHON  ?= python3
 
 # binary code words to decimal deck parameters
 bin2dec = $(shell $(PYTHON) -c "print(int('$(1)', 2))")
-AT := bias_code=$(call bin2dec,$(BIAS)),mod_code=$(call bin2dec,$(MOD))
+AT := --at bias_code=$(call bin2dec,$(BIAS)) --at mod_code=$(call bin2dec,$(MOD))
 
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
@@ -35,16 +35,16 @@ sim: netlist
 ifneq ($(VIEW),schematic)
 	@echo "make sim: VIEW=$(VIEW) needs the drawn core, which is not built yet" >&2; exit 1
 endif
-	signoff sim $(CONFIG) prbs --corner $(CORNER) --at $(AT)
+	signoff sim $(CONFIG) prbs --corner $(CORNER) $(AT)
 
 corners: netlist
 	@for corner in $(CORNERS); do \
 	  echo "== $$corner"; \
-	  signoff sim $(CONFIG) prbs --corner $$corner --at $(AT) || exit 1; \
+	  signoff sim $(CONFIG) prbs --corner $$corner $(AT) || exit 1; \
 	done
 
 levels: netlist
-	signoff sim $(CONFIG) levels --corner $(CORNER) --at $(AT)
+	signoff sim $(CONFIG) levels --corner $(CORNER) $(AT)
 
 mc: netlist
 	signoff sim $(CONFIG) levels --corner tt_1v80_27C --samples $(SAMPLES)

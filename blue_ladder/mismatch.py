@@ -1,5 +1,6 @@
 """Mismatch run summary."""
 
+import math
 import pathlib
 import re
 import sys
@@ -30,6 +31,9 @@ def main(argv):
         figures = read_sample(log)
         if "step_ratio" not in figures:
             sys.exit(f"{log}: no step_ratio printed")
+        bad = [name for name, value in figures.items() if not math.isfinite(value)]
+        if bad:
+            sys.exit(f"{log}: {', '.join(bad)} is not a number")
         rows.append((log.parent.name, figures))
 
     print(f"{'sample':<28} {'ratio':>7} {'x mV':>7} {'y mV':>7} {'z mV':>7}")

@@ -33,13 +33,14 @@ project's own configuration adds to the locked ones.
      - high
      - The drive inverter pull-up is a pfet_01v8_lvt with its n-well on vdrv, helped by an nfet
        driven at full swing.
-     - slice_edges figures ton_ps, toff_ps and on_off_ps at every corner
+     - project row slice_turn_on_off (slice_edges bench, at most 25 ps) at every corner
    * - A one-Vgs source-follower level shift starves the tails at ss_1v62_0C and shifts too little
        at ff_1v98_85C.
      - high
      - The level shift is a resistive divider to vss with a capacitor across the upper resistor,
        which scales with vdd.
-     - front_end figures tail_margin_mv and conv_low_v at every corner
+     - project rows front_end_tail_margin (at least 50 mV) and converter_low_level (at most 0.4 of
+       vdd) on the front_end bench at every corner
    * - The mismatch budget left out the drive followers, and fingers written with m share one
        draw.
      - high
@@ -48,8 +49,8 @@ project's own configuration adds to the locked ones.
      - locked row step_ratio_mismatch (30 samples), ``make mc`` prints each slice's vdrv offset
    * - Wide cascodes load out with 1.1 to 1.5 pF.
      - medium
-     - Cascodes of W 500 um at about 0.3 V of overdrive, so out_core puts 0.85 pF on out
-       (AC run of out_core at tt) and 1.0 pF with the pad.
+     - Cascodes of W 500 um at about 0.3 V of overdrive. An AC run of the first out_core at tt
+       read 0.85 pF on out, 1.0 pF with the pad.
      - locked eye rows on the prbs bench; the out capacitance of the extracted core is not
        measured yet (the core is not drawn)
    * - Reference legs at their own density sit about 0.1 V above the on-slice cascode source, and
