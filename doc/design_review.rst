@@ -44,15 +44,16 @@ project's own configuration adds to the locked ones.
    * - The mismatch budget left out the drive followers, and fingers written with m share one
        draw.
      - high
-     - Followers have 12 um2 of gate, sinks are at L 0.5 um, and every unit finger of out_core is
+     - Followers have 36 um2 of gate, sinks are at L 0.5 um, and every unit finger of out_core is
        its own instance.
      - locked row step_ratio_mismatch (30 samples), ``make mc`` prints each slice's vdrv offset
    * - Wide cascodes load out with 1.1 to 1.5 pF.
      - medium
-     - Cascodes of W 500 um at about 0.3 V of overdrive. An AC run of the first out_core at tt
-       read 0.85 pF on out, 1.0 pF with the pad.
-     - locked eye rows on the prbs bench; the out capacitance of the extracted core is not
-       measured yet (the core is not drawn)
+     - Cascodes of W 400 um at about 0.35 V of overdrive, with vcasc from a replica at the same
+       density, and the out pole counted in the eye budget.
+     - project row out_load (out_load bench, at most 1.0 pF with the pad) at every corner, and
+       the locked eye rows; the out capacitance of the extracted core is not measured yet (the
+       core is not drawn)
    * - Reference legs at their own density sit about 0.1 V above the on-slice cascode source, and
        the bias-split device loses Vds when its slice turns on.
      - medium

@@ -1,0 +1,71 @@
+# blue-ladder
+
+blue-ladder is a PAM-4 VCSEL driver macro on SKY130 for the transmit lane of a short-reach multimode optical link. It drives 2.5 Gbaud (5 Gb/s) into an 850 nm VCSEL from two MCML data inputs, A (MSB) and B (LSB). The inputs are Gray-coded onto three thermometer bits, and each bit switches one common-source output slice. A slice draws its modulation current only while its bit is high, so the 3.3 V anode rail carries the bias current plus one step for each level above the lowest. An always-on bias-split device keeps every slice's cascode on, so the cathode never sees a slice that is fully off.
+
+Bias (I_bias = 6 mA + 0.4 mA x code) and modulation (I_mod = 1.0 mA + 0.1 mA x code per level) are set by two static 4-bit codes from a 100 uA reference current.
+
+## Block diagram
+
+```
+ ina ─► mcml_buf ─┬─► mcml_gate X = A OR B ──────► cml2cmos ─► drive_inv ─► gate_x ┐
+                  ├─► mcml_gate Y = A ───────────► cml2cmos ─► drive_inv ─► gate_y ├─► out_core ─► out ─► pad ─► 1 nH ─► VCSEL ─► vanode
+ inb ─► mcml_buf ─┴─► mcml_gate Z = A AND NOT B ─► cml2cmos ─► drive_inv ─► gate_z ┘     ▲
+                                                        ▲ vdrv_x, vdrv_y, vdrv_z            │ vg_bias, vcasc, vg_fol
+ iref ─► bias_dac ── vg_bias, vcasc, vg_mod ─► drv_ref (OTA) ── vg_fol ────────────────┘   (replica follower in out_core)
+ bias[3:0], mod[3:0]                                  anode_decap (MIM) on vanode
+```
+
+Symbols AB = 00, 01, 11, 10 give 0, 1, 2 and 3 slices on, so adjacent levels differ in one input bit and in one slice. Each drive inverter is supplied from its own nfet_01v8_lvt source follower (vdrv). An OTA holds a replica follower at the modulation mirror's gate voltage, so every vdrv settles at that voltage and the modulation devices copy the mirror.
+
+## Results
+
+Every figure below is from the schematic (kit devices with junction areas and estimated wire loads, no layout), printed by `signoff run signoff/blue_ladder.toml` at codes 1010 (10 mA bias, 2.0 mA per level). The specification's rows are locked in `signoff/blue_ladder.limits.toml`. Open rows are listed in `signoff/pending` with their best figures and reasons.
+
+| Row | Limit | tt_1v80_27C | ss_1v62_0C | ff_1v98_85C |
+|---|---|---|---|---|
+| Symbol errors, PRBS7 at 2.5 Gbaud | 0 | 0 | 2 (open) | 0 |
+| Lower eye | at least 0.5 UI | 0.755 | 0.74 | 0.62 |
+| Middle eye | at least 0.5 UI | 0.755 | 0.46 (open) | 0.76 |
+| Upper eye | at least 0.5 UI | 0.43 (open) | 0 (open) | 0.61 |
+| Level-step ratio | at least 0.90 | 0.97 | 0.97 | 0.98 |
+| Level-step ratio, worst of 30 mismatch samples | at least 0.85 | 0.93 | | |
+| Smallest and largest step | 1.8 to 2.2 mA | 1.90 to 1.95 | 1.83 to 1.88 | 1.97 to 2.00 |
+| Switched-device current at the lowest symbol | at most 20 uA | | | 0.0002 |
+| Power from 1.8 V | at most 32 mW | 19.7 | | |
+| Highest 1.8 V drain under the cascodes | at most 1.98 V | 0.36 | 0.32 | 0.40 |
+| Replica loop phase margin | at least 45 deg | 108 | 111 | 97 |
+| Output noise to 2.5 GHz, top level (stretch) | at most 20 uA | 19.3 | 16.3 | 17.9 |
+
+The model, the drawn core and its extraction are not built yet, so no figure here comes from an extracted layout. The noise figures are estimates from `.noise` at each static level, since ngspice has no periodic noise analysis.
+
+## Getting started
+
+On a fresh machine of this kind (ngspice, xschem, signoff and the SKY130 kit under `$PDK_ROOT` are installed), run the whole driver at typical:
+
+    python3 -m pip install numpy scipy matplotlib pytest && make sim
+
+It prints the three horizontal eye openings, the settled level currents, the 1.8 V power and the 3.3 V rail current. `make sim CORNER=ss_1v62_0C MOD=1010 BIAS=1010` runs one corner and one code pair, `make corners` runs every corner, `make mc` runs the fixed-seed mismatch run of the levels bench and prints the worst level-step ratio and each slice's vdrv offset, and `make levels` runs the static levels bench.
+
+To run the tests and the sign-off, as CI does:
+
+    make check
+
+`make check` netlists every cell from its schematic, runs the pytest suite, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. `.ci/run` installs the Python packages and calls it.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command of this workplace (`signoff help`). It simulates the benches at the three corners and the mismatch run, and holds each figure to the locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+## Contents
+
+| Path | What it holds |
+|---|---|
+| `xschem/` | the leaf cells as xschem schematics, the reason for each size beside the device |
+| `spice/blue_ladder.spice` | the hand-written top level, with estimated wire loads |
+| `bench/` | plain ngspice benches, the VCSEL and package model (`harness.spice`) and the generated PRBS7 stimulus |
+| `blue_ladder/` | the PRBS generator, the stimulus writer, the eye measurement and the mismatch summary (Python) |
+| `tests/` | pytest tests, with inputs the project writes in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table and a note on each design failure met so far |
+
+Python 3.11 with numpy, scipy, matplotlib and pytest, all from PyPI.
