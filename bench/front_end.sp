@@ -30,9 +30,10 @@ rsbn sbn inb_n 50
 * buffers and encoder, wired as in the top level
 xbufa ina_p ina_n a_p a_n vbn vdd 0 mcml_buf
 xbufb inb_p inb_n b_p b_n vbn vdd 0 mcml_buf
-xgx a_p b_p x_p x_n vbn vdd 0 mcml_gate
-xgy a_p 0 y_p y_n vbn vdd 0 mcml_gate
-xgz a_n b_p z_n z_p vbn vdd 0 mcml_gate
+xgx a_p a_n b_p b_n x_p x_n vbn vdd 0 mcml_gate
+* Y holds b low and puts a_n on both devices of the NOR stack
+xgy a_p a_n 0 a_n y_p y_n vbn vdd 0 mcml_gate
+xgz a_n a_p b_p b_n z_n z_p vbn vdd 0 mcml_gate
 
 * converters
 xcx x_p x_n on_x onb_x vbn vdd 0 cml2cmos
@@ -69,7 +70,7 @@ xmodz vcs g_z 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=10 ad=21.75 as=26.1 pd
 
 .save v(vdd) v(ina_p) v(ina_n) v(inb_p) v(inb_n) v(a_p) v(b_p) v(x_p) v(x_n) v(y_p) v(y_n) v(z_p) v(z_n)
 .save v(on_x) v(onb_x) v(on_y) v(onb_y) v(on_z) v(onb_z) v(g_x) v(g_y) v(g_z) i(vdd)
-.save v(xcx.o) v(xcy.o) v(xcz.o) v(xgx.vref)
+.save v(xcx.o) v(xcy.o) v(xcz.o)
 .save @m.xbufa.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xbufa.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xbufb.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xbufb.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xgx.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xgx.xm4.msky130_fd_pr__nfet_01v8[vdsat]
@@ -81,7 +82,8 @@ xmodz vcs g_z 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=10 ad=21.75 as=26.1 pd
 
 .control
 set num_threads=1
-tran 2p 14n
+* run past 14 ns so that the window of the last edge at 13.6 ns fits in the run
+tran 2p 14.2n
 
 * tail margins over the run, Vds and Vdsat as the BSIM4 model reports them
 let tail_min = 1
@@ -120,6 +122,9 @@ foreach g x y z
   end
 end
 echo "conv_low_v = $&conv_low"
+meas tran vdd_level find v(vdd) at=1.5n
+let conv_low_ratio = conv_low/vdd_level
+echo "conv_low_ratio = $&conv_low_ratio"
 echo "conv_high_v = $&conv_high"
 
 * current from vdd

@@ -7,13 +7,13 @@
 xbufa ina_p ina_n a_p a_n vbn vdd vss mcml_buf
 xbufb inb_p inb_n b_p b_n vbn vdd vss mcml_buf
 
-* thermometer encoder, single-level gates on one leg of each input
+* thermometer encoder, OR side on the true legs and a NOR stack on the complements
 * X = A OR B
-xgatex a_p b_p x_p x_n vbn vdd vss mcml_gate
-* Y = A, second input held low so that its delay and load match X
-xgatey a_p vss y_p y_n vbn vdd vss mcml_gate
+xgatex a_p a_n b_p b_n x_p x_n vbn vdd vss mcml_gate
+* Y = A, second input held low with a_n on both stack devices, so that its edges and load match X
+xgatey a_p a_n vss a_n y_p y_n vbn vdd vss mcml_gate
 * Z = A AND NOT B, taken as NOT (NOT A OR B)
-xgatez a_n b_p z_n z_p vbn vdd vss mcml_gate
+xgatez a_n a_p b_p b_n z_n z_p vbn vdd vss mcml_gate
 
 * converters and drive inverters
 xconvx x_p x_n on_x onb_x vbn vdd vss cml2cmos
