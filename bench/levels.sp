@@ -3,12 +3,12 @@ blue_ladder settled levels
 .include harness.spice
 .param bias_code=10 mod_code=10
 
-* four symbols held 3 ns each: AB = 00, 01, 11, 10 (Gray levels 0 to 3), 80 ps edges, 50 ohm legs
+* four symbols held 5 ns each: AB = 00, 01, 11, 10 (Gray levels 0 to 3), 80 ps edges, 50 ohm legs
 vhigh input_high 0 {vdd}
-va_p input_high sa_p pwl(0 0.4 5.96n 0.4 6.04n 0 100n 0)
-va_n input_high sa_n pwl(0 0 5.96n 0 6.04n 0.4 100n 0.4)
-vb_p input_high sb_p pwl(0 0.4 2.96n 0.4 3.04n 0 8.96n 0 9.04n 0.4 100n 0.4)
-vb_n input_high sb_n pwl(0 0 2.96n 0 3.04n 0.4 8.96n 0.4 9.04n 0 100n 0)
+va_p input_high sa_p pwl(0 0.4 9.96n 0.4 10.04n 0 100n 0)
+va_n input_high sa_n pwl(0 0 9.96n 0 10.04n 0.4 100n 0.4)
+vb_p input_high sb_p pwl(0 0.4 4.96n 0.4 5.04n 0 14.96n 0 15.04n 0.4 100n 0.4)
+vb_n input_high sb_n pwl(0 0 4.96n 0 5.04n 0.4 14.96n 0.4 15.04n 0 100n 0)
 rsa_p sa_p ina_p 50
 rsa_n sa_n ina_n 50
 rsb_p sb_p inb_p 50
@@ -20,13 +20,13 @@ rsb_n sb_n inb_n 50
 .control
 set num_threads=1
 option method=gear
-tran 5p 12n 0 20p
+tran 5p 20n 0 20p
 
 * settled level currents over the last 0.5 ns of each symbol
-meas tran il0 avg i(vknee) from=2.4n to=2.9n
-meas tran il1 avg i(vknee) from=5.4n to=5.9n
-meas tran il2 avg i(vknee) from=8.4n to=8.9n
-meas tran il3 avg i(vknee) from=11.4n to=11.9n
+meas tran il0 avg i(vknee) from=4.4n to=4.9n
+meas tran il1 avg i(vknee) from=9.4n to=9.9n
+meas tran il2 avg i(vknee) from=14.4n to=14.9n
+meas tran il3 avg i(vknee) from=19.4n to=19.9n
 let l0 = il0*1e3
 let l1 = il1*1e3
 let l2 = il2*1e3
@@ -58,14 +58,14 @@ echo "step_max_ma = $&step_max"
 echo "step_ratio = $&ratio"
 
 * switched-device return at the lowest symbol
-meas tran ireturn0 avg i(vreturn) from=2.4n to=2.9n
+meas tran ireturn0 avg i(vreturn) from=4.4n to=4.9n
 let switched = abs(ireturn0)*1e6
 echo "switched_l0_ua = $&switched"
 
 * headroom at the top symbol, all three slices on
-meas tran csx3 avg xdut.xcore.cs_x from=11.4n to=11.9n
-meas tran csy3 avg xdut.xcore.cs_y from=11.4n to=11.9n
-meas tran csz3 avg xdut.xcore.cs_z from=11.4n to=11.9n
+meas tran csx3 avg xdut.xcore.cs_x from=19.4n to=19.9n
+meas tran csy3 avg xdut.xcore.cs_y from=19.4n to=19.9n
+meas tran csz3 avg xdut.xcore.cs_z from=19.4n to=19.9n
 let vcs_min = csx3
 if csy3 < vcs_min
   let vcs_min = csy3
@@ -77,20 +77,20 @@ echo "vcs_min_v = $&vcs_min"
 echo "vcs_x_v = $&csx3"
 echo "vcs_y_v = $&csy3"
 echo "vcs_z_v = $&csz3"
-meas tran folmax max xdut.vg_fol from=1n to=12n
-meas tran vddnow avg v(vdd) from=1n to=12n
+meas tran folmax max xdut.vg_fol from=1n to=20n
+meas tran vddnow avg v(vdd) from=1n to=20n
 let margin = vddnow - folmax
 echo "vfol_margin_v = $&margin"
 
 * drive supply error against the modulation mirror gate, each slice at each symbol
-meas tran gmod0 avg xdut.vg_mod from=2.4n to=2.9n
-meas tran gmod3 avg xdut.vg_mod from=11.4n to=11.9n
-meas tran dx0 avg xdut.vdrv_x from=2.4n to=2.9n
-meas tran dy0 avg xdut.vdrv_y from=2.4n to=2.9n
-meas tran dz0 avg xdut.vdrv_z from=2.4n to=2.9n
-meas tran dx3 avg xdut.vdrv_x from=11.4n to=11.9n
-meas tran dy3 avg xdut.vdrv_y from=11.4n to=11.9n
-meas tran dz3 avg xdut.vdrv_z from=11.4n to=11.9n
+meas tran gmod0 avg xdut.vg_mod from=4.4n to=4.9n
+meas tran gmod3 avg xdut.vg_mod from=19.4n to=19.9n
+meas tran dx0 avg xdut.vdrv_x from=4.4n to=4.9n
+meas tran dy0 avg xdut.vdrv_y from=4.4n to=4.9n
+meas tran dz0 avg xdut.vdrv_z from=4.4n to=4.9n
+meas tran dx3 avg xdut.vdrv_x from=19.4n to=19.9n
+meas tran dy3 avg xdut.vdrv_y from=19.4n to=19.9n
+meas tran dz3 avg xdut.vdrv_z from=19.4n to=19.9n
 let errors = unitvec(6)
 let errors[0] = abs(dx0-gmod0)
 let errors[1] = abs(dy0-gmod0)
