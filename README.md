@@ -19,24 +19,26 @@ Symbols AB = 00, 01, 11, 10 give 0, 1, 2 and 3 slices on, so adjacent levels dif
 
 ## Results
 
-Every figure below is from the schematic (kit devices with junction areas and estimated wire loads, no layout), printed by `signoff run signoff/blue_ladder.toml` at codes 1010 (10 mA bias, 2.0 mA per level). The specification's rows are locked in `signoff/blue_ladder.limits.toml`. Open rows are listed in `signoff/pending` with their best figures and reasons.
+Every figure below is from the schematic (kit devices with junction areas and estimated wire loads, no layout), from one run of `signoff run signoff/blue_ladder.toml` on this tree at codes 1010 (10 mA bias, 2.0 mA per level). The specification's rows are locked in `signoff/blue_ladder.limits.toml`. Open rows are listed in `signoff/pending` with their best figures and reasons, and that run ends SIGNOFF OPEN.
 
 | Row | Limit | tt_1v80_27C | ss_1v62_0C | ff_1v98_85C |
 |---|---|---|---|---|
-| Symbol errors, PRBS7 at 2.5 Gbaud | 0 | 0 | 2 (open) | 0 |
-| Lower eye | at least 0.5 UI | 0.755 | 0.74 | 0.62 |
-| Middle eye | at least 0.5 UI | 0.755 | 0.46 (open) | 0.76 |
-| Upper eye | at least 0.5 UI | 0.43 (open) | 0 (open) | 0.61 |
-| Level-step ratio | at least 0.90 | 0.97 | 0.97 | 0.98 |
-| Level-step ratio, worst of 30 mismatch samples | at least 0.85 | 0.93 | | |
-| Smallest and largest step | 1.8 to 2.2 mA | 1.90 to 1.95 | 1.83 to 1.88 | 1.97 to 2.00 |
+| Symbol errors, PRBS7 at 2.5 Gbaud | 0 | 0 | 0 | 0 |
+| Lower eye | at least 0.5 UI | 0.75 | 0.75 | 0.715 |
+| Middle eye | at least 0.5 UI | 0.83 | 0.625 | 0.825 |
+| Upper eye | at least 0.5 UI | 0.695 | 0.45 (open) | 0.76 |
+| Settled levels in the PRBS7 run | | 10.05, 11.85, 13.63, 15.25 mA | 10.02, 11.80, 13.54, 15.15 mA | 10.19, 12.05, 13.90, 15.56 mA |
+| Level-step ratio | at least 0.90 | 0.989 | 0.978 | 0.985 |
+| Level-step ratio, worst of 30 mismatch samples | at least 0.85 | 0.931 | | |
+| Smallest and largest step | 1.8 to 2.2 mA | 1.90 to 1.92 | 1.85 to 1.89 | 1.97 to 2.00 |
 | Switched-device current at the lowest symbol | at most 20 uA | | | 0.0002 |
-| Power from 1.8 V | at most 32 mW | 19.7 | | |
-| Highest 1.8 V drain under the cascodes | at most 1.98 V | 0.36 | 0.32 | 0.40 |
-| Replica loop phase margin | at least 45 deg | 108 | 111 | 97 |
-| Output noise to 2.5 GHz, top level (stretch) | at most 20 uA | 19.3 | 16.3 | 17.9 |
+| Power from 1.8 V | at most 32 mW | 16.8 | 14.5 | 19.9 |
+| Current from the 3.3 V rail | | 13.2 mA | 13.0 mA | 13.5 mA |
+| Highest 1.8 V drain under the cascodes | at most 1.98 V | 0.40 | 0.34 | 0.45 |
+| Replica loop phase margin | at least 45 deg | 107 | 117 | 96 |
+| Output noise to 2.5 GHz, top level (stretch) | at most 20 uA | 10.0 | 9.0 | 10.3 |
 
-The model, the drawn core and its extraction are not built yet, so no figure here comes from an extracted layout. The noise figures are estimates from `.noise` at each static level, since ngspice has no periodic noise analysis.
+The power at ss and ff and the 3.3 V rail current carry no row and are printed by the prbs bench. The model, the drawn core and its extraction are not built yet, so no figure here comes from an extracted layout or the model. The noise figures are estimates from `.noise` at each static level, since ngspice has no periodic noise analysis. With both codes at 1111, `make sim MOD=1111 BIAS=1111` gives no symbol error, eyes of 0.71, 0.79 and 0.645 UI and a top level of 18.4 mA at typical, an operating point that no row holds.
 
 ## Getting started
 

@@ -1,6 +1,6 @@
 # Upper eye short at ss
 
-The prbs bench at ss_1v62_0C gives an upper eye of 0.45 UI against the 0.5 UI row, while the lower and middle eyes are 0.75 and 0.63 UI and tt and ff are above 0.69 UI. Level 3 is the only level with all three slices on, and at ss it still creeps upwards for about 2 ns after a turn-on, so its value after one symbol depends on the pattern (14.3 to 15.2 mA) and the falling crossings of the upper threshold spread by about 120 ps. The creep is the drive supplies recovering from the gate charge, which a follower of 0.5 mA restores with a time constant of several ns against its decoupling.
+The prbs bench at ss_1v62_0C gives an upper eye of 0.45 UI against the 0.5 UI row, while the lower and middle eyes are 0.75 and 0.63 UI and tt and ff are above 0.69 UI. Level 3 is the only level with all three slices on, and at ss it still creeps upwards for about 2 ns after a turn-on, so its value after one symbol depends on the pattern (14.3 to 15.2 mA) and the falling crossings of the upper threshold spread by about 120 ps. A probe of the Z slice at ss shows the modulation gate reaching 0.80 V within 100 ps of its rise but taking another 250 ps to settle its last 30 mV on vdrv, since the lvt pull-up has only about 0.2 V of overdrive from a 0.83 V supply. Those last 30 mV are 30% of the step.
 
 These changes were tried, each with the prbs bench at ss_1v62_0C (signoff sim signoff/blue_ladder.toml prbs):
 
@@ -12,5 +12,6 @@ These changes were tried, each with the prbs bench at ss_1v62_0C (signoff sim si
 | 54 pF on vdrv | 0.44 |
 | 90 pF on vdrv, 0.5 mA followers of 4 x 100 um | 0.45 |
 | timed boost from a second follower (not adopted, note "Boost switch kick at the end of the boost phase") | 0.08 |
+| drive pull-up widened to 200 um and helper to 120 um (not adopted, turn-on then led turn-off by 55 to 78 ps at tt and ff) | 0.37 |
 
 This is open. The charge that each turn-on takes from vdrv has to come from somewhere else, or the follower must restore it within a symbol.
