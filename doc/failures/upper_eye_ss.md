@@ -15,3 +15,5 @@ These changes were tried, each with the prbs bench at ss_1v62_0C (signoff sim si
 | drive pull-up widened to 200 um and helper to 120 um (not adopted, turn-on then led turn-off by 55 to 78 ps at tt and ff) | 0.37 |
 
 This is open. The charge that each turn-on takes from vdrv has to come from somewhere else, or the follower must restore it within a symbol.
+
+A helper nfet with its body on its own source, in an isolated p-well, was also tried and gave 0.41 UI with turn-on 76 ps behind turn-off at ss, so it was not adopted. A version with the helper's body on vrep looked better (0.50 UI) only because its source junction was forward biased whenever the gate was low, which no product can use.
