@@ -13,6 +13,7 @@ These changes were tried, each with the prbs bench at ss_1v62_0C (signoff sim si
 | 90 pF on vdrv, 0.5 mA followers of 4 x 100 um | 0.45 |
 | timed boost from a second follower (not adopted, note "Boost switch kick at the end of the boost phase") | 0.08 |
 | drive pull-up widened to 200 um and helper to 120 um (not adopted, turn-on then led turn-off by 55 to 78 ps at tt and ff) | 0.37 |
+| drive pull-up of 160 or 240 um on a buffer of its own (not adopted, 8 symbol errors at ss) | 0 |
 
 This is open. The charge that each turn-on takes from vdrv has to come from somewhere else, or the follower must restore it within a symbol.
 
