@@ -31,20 +31,21 @@ project's own configuration adds to the locked ones.
    * - A plain pfet_01v8 pull-up from vdrv (0.77 V threshold at ss and 0 C) makes turn-on lag
        turn-off by about 50 ps.
      - high
-     - The drive inverter pull-up is a pfet_01v8_lvt with its n-well on vdrv, helped by an nfet
-       driven at full swing.
+     - The drive inverter (its own cell, drive_inv) pulls up through a pfet_01v8_lvt with its
+       n-well on vdrv, helped by an nfet_01v8_lvt driven at full swing.
      - project row slice_turn_on_off (slice_edges bench, at most 25 ps) at every corner
    * - A one-Vgs source-follower level shift starves the tails at ss_1v62_0C and shifts too little
        at ff_1v98_85C.
      - high
-     - The level shift is a resistive divider to vss with a capacitor across the upper resistor,
-       which scales with vdd.
+     - The encoder gates are single-level (true legs in parallel against a stack of the
+       complements), so they need no level shift. The converter's level shift is a compensated
+       resistive divider to vss, which scales with vdd, into an lvt pair.
      - project rows front_end_tail_margin (at least 50 mV) and converter_low_level (at most 0.4 of
        vdd) on the front_end bench at every corner
    * - The mismatch budget left out the drive followers, and fingers written with m share one
        draw.
      - high
-     - Followers have 36 um2 of gate, sinks are at L 0.5 um, and every unit finger of out_core is
+     - Followers have 60 um2 of gate, sinks are at L 0.5 um, and every unit finger of out_core is
        its own instance.
      - locked row step_ratio_mismatch (30 samples), ``make mc`` prints each slice's vdrv offset
    * - Wide cascodes load out with 1.1 to 1.5 pF.

@@ -17,6 +17,17 @@ Bias (I_bias = 6 mA + 0.4 mA x code) and modulation (I_mod = 1.0 mA + 0.1 mA x c
 
 Symbols AB = 00, 01, 11, 10 give 0, 1, 2 and 3 slices on, so adjacent levels differ in one input bit and in one slice. Each drive inverter is supplied from its own nfet_01v8_lvt source follower (vdrv). An OTA holds a replica follower at the modulation mirror's gate voltage, so every vdrv settles at that voltage and the modulation devices copy the mirror.
 
+## Design changes against the plan
+
+The cells follow the plan in "blue-ladder architecture", with the changes below. Each has a note in `doc/failures/` with the run that led to it.
+
+| Cell | Change | Reason |
+|---|---|---|
+| mcml_gate | single-level gate: the true legs of both inputs in parallel against a two-high stack of the complements, no level shift | a two-level gate made X and Z glitch on transitions that change both bits, and a gate against a fixed reference had unequal edges |
+| cml2cmos, drive_inv | the drive inverter is a cell of its own, fed by complementary full-swing outputs of a rail-to-rail converter | edge balance of the converter and sizing of the drive are set apart |
+| out_core | modulation device 150 um, followers 4 x 100 um at 0.5 mA, 90 pF of MIM on each vdrv, 33 pF on vg_bias, cascodes 400 um | vg_fol headroom at ss, the gate charge taken from vdrv at each turn-on, the slices' kicks on vg_bias, and the out load |
+| bias_dac | cascoded PMOS legs, vcasc from an open-loop g5v0d10v5 follower on a replica that sets the cascode source near 0.3 V | step accuracy over corners, vcasc impedance, headroom of the modulation devices at ss |
+
 ## Results
 
 Every figure below is from the schematic (kit devices with junction areas and estimated wire loads, no layout), from one run of `signoff run signoff/blue_ladder.toml` on this tree at codes 1010 (10 mA bias, 2.0 mA per level). The specification's rows are locked in `signoff/blue_ladder.limits.toml`. Open rows are listed in `signoff/pending` with their best figures and reasons, and that run ends SIGNOFF OPEN.
