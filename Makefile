@@ -38,10 +38,10 @@ endif
 	signoff sim $(CONFIG) prbs --corner $(CORNER) $(AT)
 
 corners: netlist
-	@for corner in $(CORNERS); do \
+	@status=0; for corner in $(CORNERS); do \
 	  echo "== $$corner"; \
-	  signoff sim $(CONFIG) prbs --corner $$corner $(AT) || exit 1; \
-	done
+	  signoff sim $(CONFIG) prbs --corner $$corner $(AT) || status=1; \
+	done; exit $$status
 
 levels: netlist
 	signoff sim $(CONFIG) levels --corner $(CORNER) $(AT)
