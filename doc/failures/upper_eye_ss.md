@@ -20,3 +20,5 @@ This is open. The charge that each turn-on takes from vdrv has to come from some
 A helper nfet with its body on its own source, in an isolated p-well, was also tried and gave 0.41 UI with turn-on 76 ps behind turn-off at ss, so it was not adopted. A version with the helper's body on vrep looked better (0.50 UI) only because its source junction was forward biased whenever the gate was low, which no product can use.
 
 A pull-down driven from an inverter on vdrv, meant to slow turn-off at ss as much as the pull-up slows turn-on, delayed turn-off by about 400 ps at every corner (slice_edges bench), so it was dropped.
+
+Resizing within the same drive inverter (helper 120 um, pull-down 6 um, or buffers twice as wide) moved the upper eye at ss only between 0.42 and 0.46 UI.
