@@ -15,7 +15,7 @@ rsb_p sb_p inb_p 50
 rsb_n sb_n inb_n 50
 
 .save vdd i(vknee) i(vreturn) xdut.vg_fol xdut.vg_mod xdut.vdrv_x xdut.vdrv_y xdut.vdrv_z
-.save xdut.xcore.cs_x xdut.xcore.cs_y xdut.xcore.cs_z
+.save xdut.xcore.cs_x xdut.xcore.cs_y xdut.xcore.cs_z xdut.xdac.sm xdut.xdac.sb
 
 .control
 set num_threads=1
@@ -77,6 +77,14 @@ echo "vcs_min_v = $&vcs_min"
 echo "vcs_x_v = $&csx3"
 echo "vcs_y_v = $&csy3"
 echo "vcs_z_v = $&csz3"
+
+* reference stacks against the slices: modulation reference with an on slice, bias reference with an off one
+meas tran csm avg xdut.xdac.sm from=19.4n to=19.9n
+meas tran csb avg xdut.xdac.sb from=19.4n to=19.9n
+meas tran csx0 avg xdut.xcore.cs_x from=4.4n to=4.9n
+echo "vcs_mod_ref_v = $&csm"
+echo "vcs_bias_ref_v = $&csb"
+echo "vcs_off_v = $&csx0"
 meas tran folmax max xdut.vg_fol from=1n to=20n
 meas tran vddnow avg v(vdd) from=1n to=20n
 let margin = vddnow - folmax

@@ -60,7 +60,8 @@ project's own configuration adds to the locked ones.
      - medium
      - Reference stacks are scaled copies of an on-slice under scaled cascodes, and the
        bias-split devices are at L 0.5 um.
-     - locked rows mod_step_low and mod_step_high; levels prints the slice cascode sources
+     - locked rows mod_step_low and mod_step_high; levels prints the slice and reference
+       cascode sources (vcs_x_v, vcs_off_v, vcs_mod_ref_v, vcs_bias_ref_v)
    * - Capacitance-only extraction hides the resistance of the modulation return.
      - medium
      - Each slice returns to vssm on a strap of its own, and the layout script prints each
