@@ -58,8 +58,9 @@ project's own configuration adds to the locked ones.
    * - Reference legs at their own density sit about 0.1 V above the on-slice cascode source, and
        the bias-split device loses Vds when its slice turns on.
      - medium
-     - Reference stacks are scaled copies of an on-slice under scaled cascodes, and the
-       bias-split devices are at L 0.5 um.
+     - The modulation reference stack is a scaled copy of an on slice, bias-split copy included,
+       and the bias reference stack a scaled copy of an off slice, each under a scaled cascode.
+       The bias-split devices are at L 0.5 um.
      - locked rows mod_step_low and mod_step_high; levels prints the slice and reference
        cascode sources (vcs_x_v, vcs_off_v, vcs_mod_ref_v, vcs_bias_ref_v)
    * - Capacitance-only extraction hides the resistance of the modulation return.
