@@ -105,7 +105,7 @@ end
 let tm = 1000*tail_min
 echo "tail_margin_mv = $&tm"
 
-* settled converter mirror output levels: all bits low at 1.5 ns, all high at 7.15 ns
+* settled converter output levels: all bits low at 1.5 ns, all high at 7.15 ns
 let conv_low = 0
 let conv_high = 2
 let amp_x = v(xcx.o)
