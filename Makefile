@@ -4,12 +4,23 @@ CONFIG  := signoff/blue_ladder.toml
 CORNER  ?= tt_1v80_27C
 MOD     ?= 1010
 BIAS    ?= 1010
-VIEW    ?= schematic
+VIEW    ?= rcx
 SAMPLES ?= 30
 CORNERS := tt_1v80_27C ss_1v62_0C ff_1v98_85C
-CELLS   := mcml_buf mcml_gate cml2cmos drive_inv out_core drv_ref bias_dac anode_decap
+CELLS   := mcml_buf mcml_gate cml2cmos drive_inv out_core core_decap drv_ref bias_dac anode_decap
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout/out_core.gds
 PYTHON  ?= python3
+
+# VIEW=rcx simulates the extracted core, VIEW=schematic its schematic
+ifeq ($(VIEW),rcx)
+  VIEWFLAG :=
+else ifeq ($(VIEW),schematic)
+  VIEWFLAG := --schematic
+else
+  $(error VIEW is rcx or schematic, not $(VIEW))
+endif
 
 # binary code words to decimal deck parameters
 bin2dec = $(shell $(PYTHON) -c "print(int('$(1)', 2))")
@@ -17,7 +28,7 @@ AT := --at bias_code=$(call bin2dec,$(BIAS)) --at mod_code=$(call bin2dec,$(MOD)
 
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist stimulus sim corners mc levels test signoff check layout model datasheet clean
+.PHONY: all netlist draw stimulus sim corners mc levels test signoff check layout model datasheet clean
 
 all: netlist
 
@@ -28,35 +39,42 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
+# draw the output core from its script; every target that simulates depends on it
+draw: $(LAYOUT)
+
+$(LAYOUT): layout/out_core.tcl build/netlist/out_core.spice
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/out_core.tcl \
+	  </dev/null >draw.log 2>&1 || { tail -n 30 draw.log >&2; exit 1; }
+	@grep -h '^out_core:' build/layout/draw.log || true
+	@test -s $@ || { echo "magic wrote no layout for out_core" >&2; exit 1; }
+
 stimulus:
 	$(PYTHON) -m blue_ladder.stimulus
 
-sim: netlist
-ifneq ($(VIEW),schematic)
-	@echo "make sim: VIEW=$(VIEW) needs the drawn core, which is not built yet" >&2; exit 1
-endif
-	signoff sim $(CONFIG) prbs --corner $(CORNER) $(AT)
+sim: netlist draw
+	signoff sim $(CONFIG) prbs --corner $(CORNER) $(AT) $(VIEWFLAG)
 
-corners: netlist
+corners: netlist draw
 	@status=0; for corner in $(CORNERS); do \
 	  echo "== $$corner"; \
-	  signoff sim $(CONFIG) prbs --corner $$corner $(AT) || status=1; \
+	  signoff sim $(CONFIG) prbs --corner $$corner $(AT) $(VIEWFLAG) || status=1; \
 	done; exit $$status
 
-levels: netlist
-	signoff sim $(CONFIG) levels --corner $(CORNER) $(AT)
+levels: netlist draw
+	signoff sim $(CONFIG) levels --corner $(CORNER) $(AT) $(VIEWFLAG)
 
-mc: netlist
-	signoff sim $(CONFIG) levels --corner tt_1v80_27C --samples $(SAMPLES)
+mc: netlist draw
+	signoff sim $(CONFIG) levels --corner tt_1v80_27C --samples $(SAMPLES) $(VIEWFLAG)
 	$(PYTHON) -m blue_ladder.mismatch build/signoff/blue_ladder.sim.levels/spec/levels
 
 test:
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlist
+signoff: netlist draw
 	signoff run $(CONFIG)
 
-check: netlist test
+check: netlist draw test
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@set -e; for config in signoff/*.toml; do \
@@ -65,7 +83,12 @@ check: netlist test
 	  signoff run $$config; \
 	done
 
-layout model datasheet:
+# draw, sign off the drawn core on its own, then rerun the driver on its extraction
+layout: netlist draw
+	signoff run signoff/out_core.toml
+	$(MAKE) sim VIEW=rcx
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

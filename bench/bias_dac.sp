@@ -15,36 +15,11 @@ vanodesupply vanode 0 {vanode}
 
 xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vcasc vbn vanode vdd 0 bias_dac
 
-* one output slice as drawn in out_core
-.subckt slice_load out vcasc vg_bias gate vss
-xcasc out vcasc cs vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=500 nf=10 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
-xm0 cs gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm1 cs gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2 cs gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm3 cs gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm4 cs gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm5 cs gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm6 cs gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm7 cs gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm8 cs gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm9 cs gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xb0 cs vg_bias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xb1 cs vg_bias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xb2 cs vg_bias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xb3 cs vg_bias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xb4 cs vg_bias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xb5 cs vg_bias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xb6 cs vg_bias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xb7 cs vg_bias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xb8 cs vg_bias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xb9 cs vg_bias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-.ends
-
-* three slices, cathode held at 0.8 V
+* the three slices of out_core with their decoupling, cathode held at 0.8 V, followers off
 vout out 0 0.8
-xsx out vcasc vg_bias gate 0 slice_load
-xsy out vcasc vg_bias gate 0 slice_load
-xsz out vcasc vg_bias gate 0 slice_load
+vreturn vssm 0 0
+xcore gate gate gate vdrv_x vdrv_y vdrv_z 0 vrep vg_bias vcasc vbn out vdd 0 vssm cs_x cs_y cs_z out_core
+xcoredecap vdrv_x vdrv_y vdrv_z vg_bias vcasc 0 core_decap
 
 * modulation gates tied straight to vg_mod (on) or to vss (off); the gates draw no DC current
 rgate_on gate vg_mod 1e12
@@ -54,7 +29,7 @@ rgate_off gate 0 1
 izout 0 vcasc dc 0 ac 1
 
 .save i(vout) i(vsupply) i(vanodesupply) vg_bias vg_mod vcasc vbn
-.save xsx.cs xdac.sm xdac.sb xdac.sr xdac.rc
+.save cs_x xdac.sm xdac.sb xdac.sr xdac.rc
 
 .control
 set num_threads=1
@@ -63,7 +38,7 @@ set num_threads=1
 op
 let value = -i(vout)
 set ioff = "$&value"
-let value = v(xsx.cs)
+let value = v(cs_x)
 set vcs_off = "$&value"
 alter rgate_on = 1
 alter rgate_off = 1e12
@@ -77,7 +52,7 @@ let bias_law = (6.0 + 0.4*bias_code)/3
 let step_law = 1.0 + 0.1*mod_code
 let bias_err = (bias_slice/bias_law - 1)*100
 let step_err = (step_slice/step_law - 1)*100
-let vcs_on = v(xsx.cs)
+let vcs_on = v(cs_x)
 let vcs_mref = v(xdac.sm)
 let vcs_bref = v(xdac.sb)
 let vcs_rep = v(xdac.sr)

@@ -1,12 +1,15 @@
 front_end: input buffers, encoder gates and converters at 2.5 Gbaud
+.include ../spice/blue_ladder.spice
 
-.param vdrv_level={vdd < 1.7 ? 0.90 : vdd > 1.9 ? 0.76 : 0.82}
+.param vdrv_level={vdd < 1.7 ? 0.83 : vdd > 1.9 ? 0.71 : 0.78}
 
 * supplies, the chain alone on vdd so that i18_ma is its own
 vdd vdd 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
 vdrv vdrv 0 {vdrv_level}
-vcs vcs 0 0.3
+vcasc vcasc 0 1.45
+vgbias vg_bias 0 0.83
+vout out 0 0.8
 
 * vbn from one diode-connected unit
 ibias vdd_bias vbn 50u
@@ -27,58 +30,29 @@ rsan san ina_n 50
 rsbp sbp inb_p 50
 rsbn sbn inb_n 50
 
-* buffers and encoder, wired as in the top level
-xbufa ina_p ina_n a_p a_n vbn vdd 0 mcml_buf
-xbufb inb_p inb_n b_p b_n vbn vdd 0 mcml_buf
-xgx a_p a_n b_p b_n x_p x_n vbn vdd 0 mcml_gate
-* Y holds b low and puts a_n on both devices of the NOR stack
-xgy a_p a_n 0 a_n y_p y_n vbn vdd 0 mcml_gate
-xgz a_n a_p b_p b_n z_n z_p vbn vdd 0 mcml_gate
+* buffers, encoder and converters as in the top level
+xfe ina_p ina_n inb_p inb_n onb_x onb_y onb_z vbn vdd 0 input_chain
+cwonbx onb_x 0 10f
+cwonby onb_y 0 10f
+cwonbz onb_z 0 10f
 
-* converters
-xcx x_p x_n on_x onb_x vbn vdd 0 cml2cmos
-xcy y_p y_n on_y onb_y vbn vdd 0 cml2cmos
-xcz z_p z_n on_z onb_z vbn vdd 0 cml2cmos
+* drive inverter of each slice as load, on a fixed vdrv, into out_core with its followers off
+xdrvx onb_x vdrv g_x vbn vdd 0 drive_inv
+xdrvy onb_y vdrv g_y vbn vdd 0 drive_inv
+xdrvz onb_z vdrv g_z vbn vdd 0 drive_inv
+xcore g_x g_y g_z vdrv vdrv vdrv 0 vrep vg_bias vcasc vbn out vdd 0 0 cs_x cs_y cs_z out_core
 
-* wire estimates, 10 fF between cells and 20 fF on each converter output
-cwap a_p 0 10f
-cwan a_n 0 10f
-cwbp b_p 0 10f
-cwbn b_n 0 10f
-cwxp x_p 0 10f
-cwxn x_n 0 10f
-cwyp y_p 0 10f
-cwyn y_n 0 10f
-cwzp z_p 0 10f
-cwzn z_n 0 10f
-cwonx on_x 0 20f
-cwonbx onb_x 0 20f
-cwony on_y 0 20f
-cwonby onb_y 0 20f
-cwonz on_z 0 20f
-cwonbz onb_z 0 20f
-
-* drive inverter of each slice as load, on a fixed vdrv
-xdrvx on_x onb_x vdrv g_x vdd 0 drive_inv
-xdrvy on_y onb_y vdrv g_y vdd 0 drive_inv
-xdrvz on_z onb_z vdrv g_z vdd 0 drive_inv
-
-* modulation gate of each slice, 150 um of nfet_01v8 at L 0.15
-xmodx vcs g_x 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48
-xmody vcs g_y 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48
-xmodz vcs g_z 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48
-
-.save v(vdd) v(ina_p) v(ina_n) v(inb_p) v(inb_n) v(a_p) v(b_p) v(x_p) v(x_n) v(y_p) v(y_n) v(z_p) v(z_n)
-.save v(on_x) v(onb_x) v(on_y) v(onb_y) v(on_z) v(onb_z) v(g_x) v(g_y) v(g_z) i(vdd)
-.save v(xcx.o) v(xcy.o) v(xcz.o)
-.save @m.xbufa.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xbufa.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xbufb.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xbufb.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xgx.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xgx.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xgy.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xgy.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xgz.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xgz.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xcx.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xcx.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xcy.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xcy.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xcz.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xcz.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+.save v(vdd) v(ina_p) v(ina_n) v(inb_p) v(inb_n) v(xfe.a_p) v(xfe.b_p) v(xfe.x_p) v(xfe.x_n) v(xfe.y_p) v(xfe.y_n) v(xfe.z_p) v(xfe.z_n)
+.save v(xfe.on_x) v(onb_x) v(xfe.on_y) v(onb_y) v(xfe.on_z) v(onb_z) v(g_x) v(g_y) v(g_z) i(vdd)
+.save v(xfe.xconvx.o) v(xfe.xconvy.o) v(xfe.xconvz.o)
+.save @m.xfe.xbufa.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xfe.xbufa.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xfe.xbufb.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xfe.xbufb.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xfe.xgatex.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xfe.xgatex.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xfe.xgatey.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xfe.xgatey.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xfe.xgatez.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xfe.xgatez.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xfe.xconvx.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xfe.xconvx.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xfe.xconvy.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xfe.xconvy.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xfe.xconvz.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xfe.xconvz.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 set num_threads=1
@@ -87,14 +61,14 @@ tran 2p 14.2n
 
 * tail margins over the run, Vds and Vdsat as the BSIM4 model reports them
 let tail_min = 1
-let m_bufa = @m.xbufa.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xbufa.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let m_bufb = @m.xbufb.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xbufb.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let m_gx = @m.xgx.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xgx.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-let m_gy = @m.xgy.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xgy.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-let m_gz = @m.xgz.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xgz.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-let m_cx = @m.xcx.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcx.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let m_cy = @m.xcy.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcy.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let m_cz = @m.xcz.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcz.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let m_bufa = @m.xfe.xbufa.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xbufa.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let m_bufb = @m.xfe.xbufb.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xbufb.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let m_gx = @m.xfe.xgatex.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xgatex.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+let m_gy = @m.xfe.xgatey.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xgatey.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+let m_gz = @m.xfe.xgatez.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xgatez.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+let m_cx = @m.xfe.xconvx.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xconvx.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let m_cy = @m.xfe.xconvy.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xconvy.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let m_cz = @m.xfe.xconvz.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xconvz.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 foreach tail m_bufa m_bufb m_gx m_gy m_gz m_cx m_cy m_cz
   meas tran mtail min $tail from=0.2n to=14n
   if mtail < tail_min
@@ -108,9 +82,9 @@ echo "tail_margin_mv = $&tm"
 * settled converter output levels: all bits low at 1.5 ns, all high at 7.15 ns
 let conv_low = 0
 let conv_high = 2
-let amp_x = v(xcx.o)
-let amp_y = v(xcy.o)
-let amp_z = v(xcz.o)
+let amp_x = v(xfe.xconvx.o)
+let amp_y = v(xfe.xconvy.o)
+let amp_z = v(xfe.xconvz.o)
 foreach g x y z
   meas tran lowv find amp_$g at=1.5n
   meas tran highv find amp_$g at=7.15n
@@ -182,7 +156,7 @@ foreach g x y z
       else
         meas tran t_in when vdiff_b=0 cross=1 from=$&t_edge to=$&t_from
       end
-      meas tran t_out when v(on_$g)=$&vhalf cross=1 from=$&t_from to=$&t_to
+      meas tran t_out when v(xfe.on_$g)=$&vhalf cross=1 from=$&t_from to=$&t_to
       meas tran t_outb when v(onb_$g)=$&vhalf cross=1 from=$&t_from to=$&t_to
       if t_in < 0 | t_out < 0 | t_outb < 0
         let missed = missed + 1
@@ -213,13 +187,13 @@ foreach g x y z
         end
       end
     else
-      meas tran v_low min v(on_$g) from=$&t_from to=$&t_to
-      meas tran v_high max v(on_$g) from=$&t_from to=$&t_to
+      meas tran v_low min v(xfe.on_$g) from=$&t_from to=$&t_to
+      meas tran v_high max v(xfe.on_$g) from=$&t_from to=$&t_to
       if (now > 0.5 & v_low < vhalf) | (now < 0.5 & v_high > vhalf)
-        meas tran t_g1 when v(on_$g)=$&vhalf cross=1 from=$&t_from to=$&t_to
+        meas tran t_g1 when v(xfe.on_$g)=$&vhalf cross=1 from=$&t_from to=$&t_to
         let t_back = t_g1 + 1p
         let t_end = t_edge + 900p
-        meas tran t_g2 when v(on_$g)=$&vhalf cross=1 from=$&t_back to=$&t_end
+        meas tran t_g2 when v(xfe.on_$g)=$&vhalf cross=1 from=$&t_back to=$&t_end
         let width = t_g2 - t_g1
         if width > glitch_max
           let glitch_max = width

@@ -15,7 +15,7 @@ rsb_p sb_p inb_p 50
 rsb_n sb_n inb_n 50
 
 .save vdd i(vknee) i(vreturn) xdut.vg_fol xdut.vg_mod xdut.vdrv_x xdut.vdrv_y xdut.vdrv_z
-.save xdut.xcore.cs_x xdut.xcore.cs_y xdut.xcore.cs_z xdut.xdac.sm xdut.xdac.sb
+.save xdut.cs_x xdut.cs_y xdut.cs_z xdut.xdac.sm xdut.xdac.sb
 
 .control
 set num_threads=1
@@ -63,9 +63,9 @@ let switched = abs(ireturn0)*1e6
 echo "switched_l0_ua = $&switched"
 
 * headroom at the top symbol, all three slices on
-meas tran csx3 avg xdut.xcore.cs_x from=19.4n to=19.9n
-meas tran csy3 avg xdut.xcore.cs_y from=19.4n to=19.9n
-meas tran csz3 avg xdut.xcore.cs_z from=19.4n to=19.9n
+meas tran csx3 avg xdut.cs_x from=19.4n to=19.9n
+meas tran csy3 avg xdut.cs_y from=19.4n to=19.9n
+meas tran csz3 avg xdut.cs_z from=19.4n to=19.9n
 let vcs_min = csx3
 if csy3 < vcs_min
   let vcs_min = csy3
@@ -81,7 +81,7 @@ echo "vcs_z_v = $&csz3"
 * reference stacks against the slices: modulation reference with an on slice, bias reference with an off one
 meas tran csm avg xdut.xdac.sm from=19.4n to=19.9n
 meas tran csb avg xdut.xdac.sb from=19.4n to=19.9n
-meas tran csx0 avg xdut.xcore.cs_x from=4.4n to=4.9n
+meas tran csx0 avg xdut.cs_x from=4.4n to=4.9n
 echo "vcs_mod_ref_v = $&csm"
 echo "vcs_bias_ref_v = $&csb"
 echo "vcs_off_v = $&csx0"

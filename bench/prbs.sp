@@ -9,7 +9,7 @@ vhigh input_high 0 {vdd}
 xsource ina_p ina_n inb_p inb_n input_high prbs7_source
 
 .save i(vknee) i(vsupply) i(vanodesupply)
-.save xdut.xcore.cs_x xdut.xcore.cs_y xdut.xcore.cs_z
+.save xdut.cs_x xdut.cs_y xdut.cs_z
 
 .control
 set num_threads=1
@@ -17,9 +17,9 @@ option method=gear
 tran 2p 60n 0 5p
 
 * stack stress on the 1.8 V drains under the cascodes
-meas tran csx_max max xdut.xcore.cs_x from=2n to=60n
-meas tran csy_max max xdut.xcore.cs_y from=2n to=60n
-meas tran csz_max max xdut.xcore.cs_z from=2n to=60n
+meas tran csx_max max xdut.cs_x from=2n to=60n
+meas tran csy_max max xdut.cs_y from=2n to=60n
+meas tran csz_max max xdut.cs_z from=2n to=60n
 let vstack = csx_max
 if csy_max > vstack
   let vstack = csy_max

@@ -1,43 +1,26 @@
 * blue_ladder top level
 
-.subckt blue_ladder ina_p ina_n inb_p inb_n bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3
-+ iref out vanode vdd vss vssm
-
-* input buffers
+* input buffers, thermometer encoder and converters, shared with the front_end bench
+.subckt input_chain ina_p ina_n inb_p inb_n onb_x onb_y onb_z vbn vdd vss
+* buffers
 xbufa ina_p ina_n a_p a_n vbn vdd vss mcml_buf
 xbufb inb_p inb_n b_p b_n vbn vdd vss mcml_buf
 
 * thermometer encoder, OR side on the true legs and a NOR stack on the complements
 * X = A OR B
 xgatex a_p a_n b_p b_n x_p x_n vbn vdd vss mcml_gate
-* Y = A, second input held low with a_n on both stack devices, so that its edges and load match X
-xgatey a_p a_n vss a_n y_p y_n vbn vdd vss mcml_gate
+* Y = A on the b pair, the a pair held at 0 (true leg off, stack device on at vdd), so that only
+* one device of each stack switches, as in X and Z, and A and B carry similar loads
+xgatey vss vdd a_p a_n y_p y_n vbn vdd vss mcml_gate
 * Z = A AND NOT B, taken as NOT (NOT A OR B)
 xgatez a_n a_p b_p b_n z_n z_p vbn vdd vss mcml_gate
 
-* converters and drive inverters
+* converters
 xconvx x_p x_n on_x onb_x vbn vdd vss cml2cmos
 xconvy y_p y_n on_y onb_y vbn vdd vss cml2cmos
 xconvz z_p z_n on_z onb_z vbn vdd vss cml2cmos
-xdrivex on_x onb_x vdrv_x gate_x vdd vss drive_inv
-xdrivey on_y onb_y vdrv_y gate_y vdd vss drive_inv
-xdrivez on_z onb_z vdrv_z gate_z vdd vss drive_inv
 
-* output slices and followers
-xcore gate_x gate_y gate_z vdrv_x vdrv_y vdrv_z vg_fol vrep vg_bias vcasc vbn out vdd vss vssm out_core
-
-* follower reference loop
-xref vg_mod vrep vg_fol vbn vdd vss drv_ref
-
-* bias and code mirrors
-xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vcasc vbn vanode vdd vss bias_dac
-
-* anode rail decoupling
-xdecap vanode vss anode_decap
-
-* estimated wire loads
-* Signal nets between cells are about 50 um of metal 2 (10 fF), the gate and vdrv lines run the
-* length of the slice row (30 fF), and the bias lines cross the macro (60 fF).
+* estimated wire loads, about 50 um of metal 2 between cells
 cw_ap a_p vss 10f
 cw_an a_n vss 10f
 cw_bp b_p vss 10f
@@ -51,6 +34,35 @@ cw_zn z_n vss 10f
 cw_onx on_x vss 10f
 cw_ony on_y vss 10f
 cw_onz on_z vss 10f
+.ends input_chain
+
+.subckt blue_ladder ina_p ina_n inb_p inb_n bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3
++ iref out vanode vdd vss vssm
+
+* input buffers, thermometer encoder and converters
+xinput ina_p ina_n inb_p inb_n onb_x onb_y onb_z vbn vdd vss input_chain
+
+* drive inverters
+xdrivex onb_x vdrv_x gate_x vbn vdd vss drive_inv
+xdrivey onb_y vdrv_y gate_y vbn vdd vss drive_inv
+xdrivez onb_z vdrv_z gate_z vbn vdd vss drive_inv
+
+* output slices and followers
+xcore gate_x gate_y gate_z vdrv_x vdrv_y vdrv_z vg_fol vrep vg_bias vcasc vbn out vdd vss vssm cs_x cs_y cs_z out_core
+xcoredecap vdrv_x vdrv_y vdrv_z vg_bias vcasc vss core_decap
+
+* follower reference loop
+xref vg_mod vrep vg_fol vbn vdd vss drv_ref
+
+* bias and code mirrors
+xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vcasc vbn vanode vdd vss bias_dac
+
+* anode rail decoupling
+xdecap vanode vss anode_decap
+
+* estimated wire loads
+* Converter outputs run about 50 um of metal 2 to the drive inverters (10 fF), the gate and vdrv
+* lines run the length of the slice row (30 fF), and the bias lines cross the macro (60 fF).
 cw_onbx onb_x vss 10f
 cw_onby onb_y vss 10f
 cw_onbz onb_z vss 10f
@@ -66,4 +78,11 @@ cw_gmod vg_mod vss 60f
 cw_gbias vg_bias vss 60f
 cw_casc vcasc vss 60f
 cw_vbn vbn vss 60f
+
+* drawn drain metal of the three cascodes and the strap to the pad, with the share of each
+* slice's drain stripes that couples to its cascode source
+cw_out out vss 150f
+cw_csx cs_x vss 20f
+cw_csy cs_y vss 20f
+cw_csz cs_z vss 20f
 .ends blue_ladder
