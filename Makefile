@@ -28,7 +28,7 @@ AT := --at bias_code=$(call bin2dec,$(BIAS)) --at mod_code=$(call bin2dec,$(MOD)
 
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist draw stimulus sim corners mc levels test signoff check layout model datasheet clean
+.PHONY: all netlist draw picture stimulus sim corners mc levels test signoff check layout model datasheet clean
 
 all: netlist
 
@@ -48,6 +48,10 @@ $(LAYOUT): layout/out_core.tcl build/netlist/out_core.spice
 	  </dev/null >draw.log 2>&1 || { tail -n 30 draw.log >&2; exit 1; }
 	@grep -h '^out_core:' build/layout/draw.log || true
 	@test -s $@ || { echo "magic wrote no layout for out_core" >&2; exit 1; }
+
+# picture of the drawn core for the documents (generated; doc/out_core_layout.png)
+picture: draw
+	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/out_core_layout.png -rd width=900 -r layout/picture.py
 
 stimulus:
 	$(PYTHON) -m blue_ladder.stimulus
@@ -82,6 +86,10 @@ check: netlist draw test
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
 	done
+	@echo "== out_core netlist that the driver's benches simulated"
+	@grep -q 'extracted by Magic' build/signoff/blue_ladder/netlists/out_core.spice || \
+	  { echo "the driver's benches did not simulate the extracted out_core" >&2; exit 1; }
+	@echo "extracted: $$(grep -c '^X' build/signoff/blue_ladder/netlists/out_core.spice) devices, $$(grep -c '^C' build/signoff/blue_ladder/netlists/out_core.spice) capacitors"
 
 # draw, sign off the drawn core on its own, then rerun the driver on its extraction
 layout: netlist draw

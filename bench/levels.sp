@@ -114,5 +114,11 @@ let offset_z = 1e3*(dz3-gmod3)
 echo "vdrv_offset_x_mv = $&offset_x"
 echo "vdrv_offset_y_mv = $&offset_y"
 echo "vdrv_offset_z_mv = $&offset_z"
+
+* vdrv dip as the X slice turns on at 5 ns
+meas tran dx_before avg xdut.vdrv_x from=4.7n to=4.95n
+meas tran dx_min min xdut.vdrv_x from=4.95n to=7n
+let dip_mv = 1e3*(dx_before - dx_min)
+echo "vdrv_dip_mv = $&dip_mv"
 .endc
 .end

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases through it at the worst corner. A second set of cases was later found by reading the plan
-and the specification. The table keeps every finding, its fix and the bench or run that covers
-it. Bench names are those of ``signoff/blue_ladder.toml``. Project rows are the ones that the
+and the specification. The first circuit was then reviewed from its netlists and waveforms, with
+ideal stand-ins to measure each block's share of a miss, and the plan for the drawn core and the
+model was reviewed against the circuit as built. The table keeps every finding, its fix and the
+bench or run that covers it. Bench names are those of ``signoff/blue_ladder.toml``. Project rows are the ones that the
 project's own configuration adds to the locked ones.
 
 .. list-table::
@@ -46,15 +48,17 @@ project's own configuration adds to the locked ones.
        draw.
      - high
      - Followers have 60 um2 of gate, sinks are at L 0.5 um, and every unit finger of out_core is
-       its own instance.
-     - locked row step_ratio_mismatch (30 samples), ``make mc`` prints each slice's vdrv offset
+       its own instance, in the schematic and in the drawn core.
+     - locked row step_ratio_mismatch (30 samples, on the extracted core), ``make mc`` prints each
+       slice's vdrv offset; the extraction of out_core keeps one device per finger (132 devices,
+       counted in build/extracted/out_core.spice)
    * - Wide cascodes load out with 1.1 to 1.5 pF.
      - medium
      - Cascodes of W 400 um at about 0.35 V of overdrive, with vcasc from a replica at the same
        density, and the out pole counted in the eye budget.
-     - project row out_load (out_load bench, at most 1.0 pF with the pad) at every corner, and
-       the locked eye rows; the out capacitance of the extracted core is not measured yet (the
-       core is not drawn)
+     - project row out_load (out_load bench, the whole driver at the top symbol, at most 1.0 pF
+       with the pad) and row core_out_load of ``signoff/out_core.toml`` (the extracted core
+       alone), both at every corner and both open at ss_1v62_0C, and the locked eye rows
    * - Reference legs at their own density sit about 0.1 V above the on-slice cascode source, and
        the bias-split device loses Vds when its slice turns on.
      - medium
@@ -67,7 +71,8 @@ project's own configuration adds to the locked ones.
      - medium
      - Each slice returns to vssm on a strap of its own, and the layout script prints each
        strap's resistance.
-     - not built yet: the drawn core (listed in signoff/pending)
+     - ``make draw`` prints 0.43 to 0.49 ohm for the three straps and 0.006 ohm for the shared
+       part; locked row step_ratio on the extracted core
    * - An off-current of a few nA printed in uA looks like a unit error.
      - medium
      - The levels bench lists switched_l0_ua under as_printed and prints its magnitude.
@@ -95,6 +100,78 @@ project's own configuration adds to the locked ones.
    * - No bench is tied to the extracted core, so the rows that the specification holds on the
        extracted core could pass on the schematic.
      - high
-     - Once out_core is drawn, prbs, levels (with its mismatch run) and the model take the netlist
-       extracted in the same run, and fail when it is absent.
-     - not built yet: the drawn core; until then every figure is marked schematic
+     - out_core has its layout key in ``signoff/blue_ladder.toml``, so every bench simulates the
+       netlist extracted in the same run, and a missing layout fails the run.
+     - ``signoff run signoff/blue_ladder.toml`` (its figures say "extracted"); the model is not
+       built yet (signoff/pending)
+   * - With each vdrv forced ideal the upper eye at ss_1v62_0C rose from 0.45 to only 0.49 UI:
+       the 90 pF on each vdrv was not the lever.
+     - high
+     - Each block's share was measured with ideal stand-ins (note "Upper eye short at ss"); the
+       drive was changed first, and the decoupling is 45 pF, sized from the measured 65 fC a
+       turn-on takes and the follower's 13 mS.
+     - locked eye rows at every corner; levels figure vdrv_dip_mv
+   * - The gate edge, not the output stage, sets the eye: an 80 ps gate ramp turns the current
+       on late and off early, and a slow landing on vdrv leaves the level short.
+     - high
+     - The follower drive: the helper is an lvt follower in an isolated p-well, a 50 uA sink holds
+       the gate through both edges so both cross at one level of the helper's gate drive, and the
+       slices are lvt fingers with 0.4 of the old gate charge.
+     - locked eye rows at every corner on the extracted core; project row slice_turn_on_off
+   * - Turn-on lagged turn-off by 52 ps at ss_1v62_0C, and X, Y and Z differed by 22 ps at every
+       corner.
+     - medium
+     - The follower drive balances the edges (12 ps at ss on the schematic). Y is encoded on the b
+       pair; the spread that remains is Z's turn-off, from the encoder cell's swapped outputs.
+     - project rows slice_turn_on_off and slice_skew (slice_skew open after three recorded
+       attempts, note "Spread of the X, Y and Z slice delays")
+   * - Levels are read settled, while the top step at mid-symbol in the PRBS7 run is shorter.
+     - medium
+     - Counted by the eye rows; the model carries it as inter-symbol interference.
+     - locked eye rows; model_agreement (the model is not built yet)
+   * - Start-up was checked only by operating points.
+     - medium
+     - A power-up bench in both supply orders with a defined input.
+     - not built yet: powerup (signoff/pending)
+   * - The VCSEL model conducts 100 uA in reverse and would mask a power-up fault.
+     - low
+     - A one-way diode with nA of reverse leakage and the same knee.
+     - not built yet: vcsel_reverse (signoff/pending)
+   * - A model fitted from ideal gate ramps cannot agree with the whole chain within 0.05 UI.
+     - high
+     - Fit every PRBS7 transition from the whole chain on the extracted core, timed from the pins.
+     - not built yet: locked row model_agreement (signoff/pending)
+   * - A layout that exists only after ``make layout`` fails CI on a clean clone, is signed off
+       stale after an edit of the script, and leaves a planted layout fault uncaught.
+     - high
+     - ``make draw`` builds build/layout/out_core.gds from layout/out_core.tcl and the out_core
+       schematic and is a prerequisite of check, sim, corners, levels, mc and signoff;
+       ``VIEW=schematic`` passes --schematic.
+     - .ci/run on a clean clone; the layout fault tests/faults/row_pattern_slip.patch, entered in
+       ``signoff/out_core.toml`` against lvs
+   * - out_load was measured at 0.8 V with one slice on and tt bias voltages, while the eye is
+       limited at ss with all three slices on and out near 0.63 V; the drawn metal adds about
+       0.15 pF.
+     - high
+     - out_load runs the whole driver at the top symbol at each corner; the schematic carried a
+       0.15 pF metal allowance until the core was drawn.
+     - project row out_load and row core_out_load of ``signoff/out_core.toml`` at every corner
+       (open at ss_1v62_0C, note "Cathode capacitance at the top symbol")
+   * - One planted circuit fault where the specification asks for two, one of which must move a
+       model figure.
+     - high
+     - A circuit fault in the drive (tests/faults/helper_body_on_vss.patch) against
+       slice_turn_on_off; the second, against the model's own 2.5 Gbaud eye, comes with the model.
+     - ``signoff run signoff/blue_ladder.toml`` (faults); the model fault is not built yet
+       (signoff/pending)
+   * - The corners and the drawn core did not fit one piece of work with power-up, the VCSEL
+       model and the crossings.
+     - medium
+     - Power-up, the VCSEL model's reverse current and the crossings move to the model's work.
+     - signoff/pending (powerup, vcsel_reverse, crossings)
+   * - The datasheet cannot take its schematic column from a run that simulates the extraction,
+       and a supply sensitivity at vdd plus and minus 5% leaves the specified range.
+     - medium
+     - Schematic figures from ``signoff sim --schematic``; supply sensitivity with vdd moved toward
+       the other end of 1.62 to 1.98 V and vanode by 5%.
+     - not built yet: datasheet and model (signoff/pending)

@@ -60,15 +60,17 @@ xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vca
 * anode rail decoupling
 xdecap vanode vss anode_decap
 
-* estimated wire loads
-* Converter outputs run about 50 um of metal 2 to the drive inverters (10 fF), the gate and vdrv
-* lines run the length of the slice row (30 fF), and the bias lines cross the macro (60 fF).
+* estimated wire loads outside the drawn core
+* Converter outputs run about 50 um of metal 2 to the drive inverters and the gate lines about
+* 50 um to the core's edge (10 fF), the vdrv lines reach the drive inverters and the decoupling
+* (30 fF), and the bias lines cross the macro (60 fF). Wiring inside out_core comes from its
+* extraction.
 cw_onbx onb_x vss 10f
 cw_onby onb_y vss 10f
 cw_onbz onb_z vss 10f
-cw_gx gate_x vss 30f
-cw_gy gate_y vss 30f
-cw_gz gate_z vss 30f
+cw_gx gate_x vss 10f
+cw_gy gate_y vss 10f
+cw_gz gate_z vss 10f
 cw_dx vdrv_x vss 30f
 cw_dy vdrv_y vss 30f
 cw_dz vdrv_z vss 30f
@@ -78,11 +80,4 @@ cw_gmod vg_mod vss 60f
 cw_gbias vg_bias vss 60f
 cw_casc vcasc vss 60f
 cw_vbn vbn vss 60f
-
-* drawn drain metal of the three cascodes and the strap to the pad, with the share of each
-* slice's drain stripes that couples to its cascode source
-cw_out out vss 150f
-cw_csx cs_x vss 20f
-cw_csy cs_y vss 20f
-cw_csz cs_z vss 20f
 .ends blue_ladder

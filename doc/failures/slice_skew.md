@@ -11,3 +11,5 @@ Each figure is skew_ps of the slice_edges bench (signoff sim signoff/blue_ladder
 3. 32 um of nfet gate on b_p only, balancing the B pair's load: 17.8 ps at ss and 16.3 ps at tt. Not adopted, since tt got worse and no corner met the budget.
 
 What remains is Z's turn-off, 10 to 20 ps after X's at each corner. Z = A AND NOT B is the one slice built from the encoder cell with its outputs swapped, so its converter sees the stack side and the leg side of the gate the other way round from X and Y. The row stays open at 19.8 ps (ss). The eyes at ss, 0.65 UI or more on the schematic, already carry it.
+
+On the extracted core the spread is 16.5, 16.9 and 17.6 ps at tt, ss and ff (signoff run signoff/blue_ladder.toml).
