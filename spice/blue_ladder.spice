@@ -10,7 +10,7 @@ xbufb inb_p inb_n b_p b_n vbn vdd vss mcml_buf
 * X = A OR B
 xgatex a_p a_n b_p b_n x_p x_n vbn vdd vss mcml_gate
 * Y = A on the b pair, the a pair held at 0 (true leg off, stack device on at vdd), so that only
-* one device of each stack switches, as in X and Z, and A and B carry similar loads
+* one device of each stack switches, as in X and Z
 xgatey vss vdd a_p a_n y_p y_n vbn vdd vss mcml_gate
 * Z = A AND NOT B, taken as NOT (NOT A OR B)
 xgatez a_n a_p b_p b_n z_n z_p vbn vdd vss mcml_gate
