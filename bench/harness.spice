@@ -16,11 +16,13 @@ rwire_anode anode_supply anode_wire 0.785
 lwire_anode anode_wire vanode 1n
 
 * VCSEL: 1.5 V knee with no temperature coefficient, 61 ohm, 85 fF
-vknee vanode junction 1.5
+* The junction leaks 1 nA in reverse, so that an unpowered driver leaves out floating, and its
+* steep forward law adds 40 to 43 mV from 6 to 20 mA on top of the 1.47 V source.
+vknee vanode junction 1.47
 djunction junction series dvcsel
 rseries series cathode 61
 cjunction vanode series 85f
-.model dvcsel d(is=1e-4 n=0.1 xti=0 eg=0.01)
+.model dvcsel d(is=1e-9 n=0.1 xti=0 eg=0.01)
 
 * cathode bond wire and pad
 lwire_cathode cathode cathode_wire 1n
