@@ -83,7 +83,7 @@ def widest_run(mask):
     return int(stops[best] - starts[best]), int(starts[best])
 
 
-def find_latency(current, ideal, first, stop):
+def find_latency(current, ideal, first, stop, max_shift):
     """Return the grid shift of best Pearson correlation and its coefficient."""
     reference = ideal[first:stop] - ideal[first:stop].mean()
     reference_norm = math.sqrt(float(np.dot(reference, reference)))
@@ -91,7 +91,7 @@ def find_latency(current, ideal, first, stop):
     cumulative = np.concatenate(([0.0], np.cumsum(current)))
     cumulative_square = np.concatenate(([0.0], np.cumsum(current * current)))
     best_shift, best_coefficient = 0, -np.inf
-    for shift in range(MAX_LATENCY_UI * POINTS_PER_UI + 1):
+    for shift in range(max_shift + 1):
         window = current[first + shift:stop + shift]
         total = cumulative[stop + shift] - cumulative[first + shift]
         square = cumulative_square[stop + shift] - cumulative_square[first + shift]
@@ -104,50 +104,56 @@ def find_latency(current, ideal, first, stop):
     return best_shift, best_coefficient
 
 
-def measure(time, ivcsel, ivdd, ivanode, vdd):
-    """Return the eye figures of one PRBS7 run as a dict."""
-    step = UI / POINTS_PER_UI
+def measure_current(time, current, sent=None, ui=UI, t0=T0, points_per_ui=POINTS_PER_UI,
+                    pattern="PRBS7"):
+    """Return the levels, eyes and decoding of a PAM-4 current sent as the level sequence sent.
+
+    Symbol n of sent starts at t0 + n * ui at the inputs. The default is the PRBS7 run.
+    """
+    if sent is None:
+        sent = symbol_levels(SYMBOLS)
+    sent = np.asarray(sent)
+    step = ui / points_per_ui
 
     # resample onto a grid aligned to the symbol starts
-    count = int(math.floor((time[-1] - T0) / step + 1e-6)) + 1
-    grid = T0 + step * np.arange(count)
-    current = np.interp(grid, time, ivcsel)
+    count = int(math.floor((time[-1] - t0) / step + 1e-6)) + 1
+    grid = t0 + step * np.arange(count)
+    samples = np.interp(grid, time, current)
 
     # choose whole symbols after warm-up with room for the latency search
-    max_shift = MAX_LATENCY_UI * POINTS_PER_UI
-    first_symbol = int(math.ceil((WARM_UP - T0) / UI - 1e-9))
-    stop_symbol = min(SYMBOLS - 2, (count - max_shift - 2 * POINTS_PER_UI) // POINTS_PER_UI)
+    max_shift = MAX_LATENCY_UI * points_per_ui
+    first_symbol = int(math.ceil((WARM_UP - t0) / ui - 1e-9))
+    stop_symbol = min(len(sent) - 2, (count - max_shift - 2 * points_per_ui) // points_per_ui)
     symbols = stop_symbol - first_symbol
     if symbols < MIN_SYMBOLS:
         raise EyeError(f"waveform truncated: {max(symbols, 0)} whole symbols after warm-up and "
                        f"latency range, {MIN_SYMBOLS} needed (run ends at {time[-1] * 1e9:.2f} ns)")
 
     # correlate with the sent level sequence
-    levels_sent = symbol_levels(SYMBOLS)
-    ideal = np.repeat(levels_sent.astype(float), POINTS_PER_UI)
-    shift, coefficient = find_latency(current, ideal, first_symbol * POINTS_PER_UI,
-                                      stop_symbol * POINTS_PER_UI)
+    ideal = np.repeat(sent.astype(float), points_per_ui)
+    shift, coefficient = find_latency(samples, ideal, first_symbol * points_per_ui,
+                                      stop_symbol * points_per_ui, MAX_LATENCY_UI * points_per_ui)
     progress(f"latency {shift * step * 1e12:.0f} ps, correlation {coefficient:.3f}")
     if coefficient < MIN_CORRELATION:
-        raise EyeError(f"waveform does not follow the PRBS7 level sequence: best correlation "
+        raise EyeError(f"waveform does not follow the {pattern} level sequence: best correlation "
                        f"{coefficient:.3f} within {MAX_LATENCY_UI} UI, {MIN_CORRELATION} needed")
 
     # fold from half a UI before to 1.5 UI after each correlation slot start
     # so that an eye straddling the slot edge is not cut
-    sent = levels_sent[first_symbol:stop_symbol]
-    margin = POINTS_PER_UI // 2
-    starts = np.arange(first_symbol, stop_symbol) * POINTS_PER_UI + shift - margin
-    folded = current[starts[:, None] + np.arange(2 * POINTS_PER_UI)[None, :]]
+    window = sent[first_symbol:stop_symbol]
+    margin = points_per_ui // 2
+    starts = np.arange(first_symbol, stop_symbol) * points_per_ui + shift - margin
+    folded = samples[starts[:, None] + np.arange(2 * points_per_ui)[None, :]]
     progress(f"{symbols} symbols measured from {grid[starts[0] + margin] * 1e9:.2f} ns")
 
     # take each level across the boundary of two equal symbols
-    quarter = POINTS_PER_UI // 4
+    quarter = points_per_ui // 4
     settled = []
     for level in range(4):
-        pairs = (sent[:-1] == level) & (sent[1:] == level)
+        pairs = (window[:-1] == level) & (window[1:] == level)
         if not np.any(pairs):
             raise EyeError(f"no two consecutive symbols at level {level} in the window")
-        boundary = margin + POINTS_PER_UI
+        boundary = margin + points_per_ui
         region = folded[:-1][pairs, boundary - quarter:boundary + quarter]
         settled.append(float(np.median(region)))
 
@@ -155,33 +161,42 @@ def measure(time, ivcsel, ivdd, ivanode, vdd):
     thresholds = [(settled[eye] + settled[eye + 1]) / 2 for eye in range(3)]
     openings = []
     for eye, threshold in enumerate(thresholds):
-        upper_ok = np.all(folded[sent > eye] > threshold, axis=0)
-        lower_ok = np.all(folded[sent <= eye] < threshold, axis=0)
+        upper_ok = np.all(folded[window > eye] > threshold, axis=0)
+        lower_ok = np.all(folded[window <= eye] < threshold, axis=0)
         width, _ = widest_run(upper_ok & lower_ok)
-        openings.append(min(width / POINTS_PER_UI, 1.0))
+        openings.append(min(width / points_per_ui, 1.0))
 
     # decode at the centre of the widest phase range with fewest errors
     decoded = sum((folded > threshold).astype(np.int8) for threshold in thresholds)
-    errors = np.count_nonzero(decoded != sent[:, None], axis=0)
+    errors = np.count_nonzero(decoded != window[:, None], axis=0)
     width, start = widest_run(errors == errors.min())
     decision = start + width // 2
-    progress(f"decision phase {(decision - margin) / POINTS_PER_UI:.3f} UI into the correlation slot")
-
-    # average supply currents over the measured symbols
-    window = slice(starts[0] + margin, starts[-1] + margin + POINTS_PER_UI)
-    mean_ivdd = float(np.mean(np.interp(grid[window], time, ivdd)))
-    mean_ivanode = float(np.mean(np.interp(grid[window], time, ivanode)))
-    if mean_ivdd <= 0 or mean_ivanode <= 0:
-        raise EyeError(f"supply currents must be drawn as positive: mean ivdd {mean_ivdd:.4e} A, "
-                       f"mean ivanode {mean_ivanode:.4e} A")
+    progress(f"decision phase {(decision - margin) / points_per_ui:.3f} UI into the correlation slot")
 
     figures = {f"l{level}_ma": settled[level] * 1e3 for level in range(4)}
     figures.update(zip(EYE_NAMES, openings))
     figures["symbol_errors"] = int(errors[decision])
-    figures["p18_mw"] = vdd * mean_ivdd * 1e3
-    figures["i33_ma"] = mean_ivanode * 1e3
     figures["latency_ps"] = shift * step * 1e12
     figures["correlation"] = coefficient
+    figures["window"] = (grid[starts[0] + margin], grid[starts[-1] + margin] + ui)
+    return figures
+
+
+def measure(time, ivcsel, ivdd, ivanode, vdd):
+    """Return the eye figures of one PRBS7 run as a dict."""
+    figures = measure_current(time, ivcsel)
+
+    # average supply currents over the measured symbols
+    first, last = figures.pop("window")
+    grid = np.arange(first, last, UI / POINTS_PER_UI)
+    mean_ivdd = float(np.mean(np.interp(grid, time, ivdd)))
+    mean_ivanode = float(np.mean(np.interp(grid, time, ivanode)))
+    if mean_ivdd <= 0 or mean_ivanode <= 0:
+        raise EyeError(f"supply currents must be drawn as positive: mean ivdd {mean_ivdd:.4e} A, "
+                       f"mean ivanode {mean_ivanode:.4e} A")
+
+    figures["p18_mw"] = vdd * mean_ivdd * 1e3
+    figures["i33_ma"] = mean_ivanode * 1e3
     return figures
 
 
