@@ -96,7 +96,14 @@ layout: netlist draw
 	signoff run signoff/out_core.toml
 	$(MAKE) sim VIEW=rcx
 
-model datasheet:
+# fit the model at a corner through the model bench, then print its PRBS15 eyes from the fit
+model: netlist draw
+	signoff sim $(CONFIG) model --corner $(CORNER) $(VIEWFLAG) --out build/model/$(CORNER)
+	@mkdir -p build/model
+	cp build/model/$(CORNER)/spec/model/$(CORNER)/model_fit.json build/model/model_fit_$(CORNER).json
+	$(PYTHON) -m blue_ladder.model build/model/model_fit_$(CORNER).json
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
