@@ -6,6 +6,9 @@ MOD     ?= 1010
 BIAS    ?= 1010
 VIEW    ?= rcx
 SAMPLES ?= 30
+RUN     ?= new
+SIMS    ?= new
+JOBS    ?= $(shell nproc)
 CORNERS := tt_1v80_27C ss_1v62_0C ff_1v98_85C
 CELLS   := mcml_buf mcml_gate cml2cmos drive_inv out_core core_decap drv_ref bias_dac anode_decap
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -28,7 +31,7 @@ AT := --at bias_code=$(call bin2dec,$(BIAS)) --at mod_code=$(call bin2dec,$(MOD)
 
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist draw picture stimulus sim corners mc levels test signoff check layout model datasheet clean
+.PHONY: all netlist draw picture stimulus sim corners crossings mc levels test signoff check layout model datasheet clean
 
 all: netlist
 
@@ -64,6 +67,28 @@ corners: netlist draw
 	  echo "== $$corner"; \
 	  signoff sim $(CONFIG) prbs --corner $$corner $(AT) $(VIEWFLAG) || status=1; \
 	done; exit $$status
+
+# crossings of the specified ranges, each block's shortest bench once at each, outside CI
+CROSSINGS := ss_1v62_85C_rclow ff_1v62_85C_rchigh ff_1v98_0C_rchigh
+CROSSING_BENCHES := prbs levels slice_edges front_end out_load replica_loop
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),crossings/blue_ladder_crossings.toml:$(bench):$(corner))) \
+  $(foreach corner,$(CROSSINGS),crossings/out_core_crossings.toml:core_load:$(corner))
+CROSSING_JOBS := 3
+
+# Each run keeps to one ngspice process (-j 1), so that CROSSING_JOBS bounds the simulations
+# in flight. A run's exit status is recorded rather than obeyed, since a missed row is a result.
+crossings: netlist draw
+	@rm -rf build/crossings && mkdir -p build/crossings/logs
+	@printf '%s\n' $(CROSSING_RUNS) | xargs -P $(CROSSING_JOBS) -n 1 sh -c '\
+	  config=$${1%%:*}; rest=$${1#*:}; bench=$${rest%%:*}; corner=$${rest#*:}; name=$${bench}_$$corner; \
+	  samples=; test $$bench = levels && samples="--samples 0"; \
+	  set -- signoff sim $$config $$bench --corner $$corner $$samples -j 1 --out build/crossings/$$name; \
+	  echo "$$*" >build/crossings/logs/$$name.cmd; \
+	  echo "crossings: $$name started" >&2; start=$$(date +%s); \
+	  "$$@" >build/crossings/logs/$$name.log 2>&1; status=$$?; \
+	  echo "$$status $$start $$(date +%s)" >build/crossings/logs/$$name.status; \
+	  echo "crossings: $$name exit $$status after $$(( $$(date +%s) - start )) s" >&2' crossing
+	$(PYTHON) -m blue_ladder.crossings build/crossings doc/crossings.md $(CROSSING_RUNS)
 
 levels: netlist draw
 	signoff sim $(CONFIG) levels --corner $(CORNER) $(AT) $(VIEWFLAG)
@@ -103,8 +128,10 @@ model: netlist draw
 	cp build/model/$(CORNER)/spec/model/$(CORNER)/model_fit.json build/model/model_fit_$(CORNER).json
 	$(PYTHON) -m blue_ladder.model build/model/model_fit_$(CORNER).json
 
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# datasheet and its plots (generated); RUN=reuse reads build/signoff as it stands and
+# SIMS=reuse the runs in build/datasheet
+datasheet: netlist draw picture
+	$(PYTHON) -m blue_ladder.datasheet --run $(RUN) --sims $(SIMS) --jobs $(JOBS)
 
 clean:
 	rm -rf build

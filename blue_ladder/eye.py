@@ -179,6 +179,7 @@ def measure_current(time, current, sent=None, ui=UI, t0=T0, points_per_ui=POINTS
     figures["latency_ps"] = shift * step * 1e12
     figures["correlation"] = coefficient
     figures["window"] = (grid[starts[0] + margin], grid[starts[-1] + margin] + ui)
+    figures["folded"], figures["margin"] = folded, margin
     return figures
 
 

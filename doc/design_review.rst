@@ -102,8 +102,8 @@ project's own configuration adds to the locked ones.
      - high
      - out_core has its layout key in ``signoff/blue_ladder.toml``, so every bench simulates the
        netlist extracted in the same run, and a missing layout fails the run.
-     - ``signoff run signoff/blue_ladder.toml`` (its figures say "extracted"); the model is not
-       built yet (signoff/pending)
+     - ``signoff run signoff/blue_ladder.toml`` (every bench, the model bench included, simulates
+       the extraction; ``make check`` reads the netlist, since signoff labels the rows "schematic")
    * - With each vdrv forced ideal the upper eye at ss_1v62_0C rose from 0.45 to only 0.49 UI:
        the 90 pF on each vdrv was not the lever.
      - high
@@ -128,19 +128,23 @@ project's own configuration adds to the locked ones.
    * - Levels are read settled, while the top step at mid-symbol in the PRBS7 run is shorter.
      - medium
      - Counted by the eye rows; the model carries it as inter-symbol interference.
-     - locked eye rows; model_agreement (the model is not built yet)
+     - locked eye rows; locked row model_agreement, whose model fits each transition and the shift
+       of an edge that ends a one-symbol run
    * - Start-up was checked only by operating points.
      - medium
-     - A power-up bench in both supply orders with a defined input.
-     - not built yet: powerup (signoff/pending)
+     - A power-up bench in both supply orders with a defined input, on the extracted core.
+     - project rows powerup_time and powerup_stress at every corner in both orders (powerup_stress
+       open at ff_1v98_85C, note "Drive nodes above vdd at ff")
    * - The VCSEL model conducts 100 uA in reverse and would mask a power-up fault.
      - low
-     - A one-way diode with nA of reverse leakage and the same knee.
-     - not built yet: vcsel_reverse (signoff/pending)
+     - A one-way diode with 1 nA of reverse leakage and the same forward drop (bench/harness.spice).
+     - powerup bench, vanode first: out floats while vdd is off
    * - A model fitted from ideal gate ramps cannot agree with the whole chain within 0.05 UI.
      - high
-     - Fit every PRBS7 transition from the whole chain on the extracted core, timed from the pins.
-     - not built yet: locked row model_agreement (signoff/pending)
+     - Fit every PRBS7 transition from the whole chain on the extracted core, timed from the pins,
+       and the shift of each edge that ends a one-symbol run; compare on the same symbol window
+       with the model's jitter off.
+     - locked row model_agreement (model bench at tt, 0.0325 UI in the run of the README)
    * - A layout that exists only after ``make layout`` fails CI on a clean clone, is signed off
        stale after an edit of the script, and leaves a planted layout fault uncaught.
      - high
@@ -161,17 +165,19 @@ project's own configuration adds to the locked ones.
        model figure.
      - high
      - A circuit fault in the drive (tests/faults/helper_body_on_vss.patch) against
-       slice_turn_on_off; the second, against the model's own 2.5 Gbaud eye, comes with the model.
-     - ``signoff run signoff/blue_ladder.toml`` (faults); the model fault is not built yet
-       (signoff/pending)
+       slice_turn_on_off; the second, the helper drawn 10 um wide instead of 100 um
+       (tests/faults/helper_width_slip.patch), against the project row model_eye_prbs15.
+     - ``signoff run signoff/blue_ladder.toml`` (faults)
    * - The corners and the drawn core did not fit one piece of work with power-up, the VCSEL
        model and the crossings.
      - medium
      - Power-up, the VCSEL model's reverse current and the crossings move to the model's work.
-     - signoff/pending (powerup, vcsel_reverse, crossings)
+     - powerup bench and rows; the VCSEL model in bench/harness.spice; ``make crossings``
+       (doc/crossings.md, misses listed in signoff/pending)
    * - The datasheet cannot take its schematic column from a run that simulates the extraction,
        and a supply sensitivity at vdd plus and minus 5% leaves the specified range.
      - medium
      - Schematic figures from ``signoff sim --schematic``; supply sensitivity with vdd moved toward
        the other end of 1.62 to 1.98 V and vanode by 5%.
-     - not built yet: datasheet and model (signoff/pending)
+     - ``make datasheet`` (schematic column from ``signoff sim --schematic``); the model bench
+       moves vdd from 1.8 to 1.71 V at tt and vanode from 3.3 to 3.135 V

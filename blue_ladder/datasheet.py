@@ -1,0 +1,1310 @@
+"""blue-ladder datasheet generator."""
+
+import argparse
+import csv
+import dataclasses
+import fnmatch
+import functools
+import hashlib
+import io
+import json
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+import tomllib
+
+import numpy as np
+
+from blue_ladder import eye, model
+from blue_ladder import fit as model_fit
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/blue_ladder.toml"
+CORE_CONFIG = "signoff/out_core.toml"
+PENDING = ROOT / "signoff" / "pending"
+README = ROOT / "README.md"
+TOP_NETLIST = ROOT / "spice" / "blue_ladder.spice"
+HARNESS = ROOT / "bench" / "harness.spice"
+DRAW_LOG = ROOT / "build" / "layout" / "draw.log"
+SIGNOFF_DIR = ROOT / "build" / "signoff" / "blue_ladder"
+CORE_SIGNOFF_DIR = ROOT / "build" / "signoff" / "out_core"
+WORK = ROOT / "build" / "datasheet"
+EXTRACTED = WORK / "extracted"
+CORE = WORK / "out_core"
+RUNS_RECORD = WORK / "runs.json"
+DATASHEET = ROOT / "doc" / "datasheet.md"
+LEVELS_PNG = ROOT / "doc" / "datasheet_levels.png"
+EYES_PNG = ROOT / "doc" / "datasheet_eyes.png"
+STEP_PNG = ROOT / "doc" / "datasheet_step.png"
+STARTUP_PNG = ROOT / "doc" / "datasheet_startup.png"
+LAYOUT_PNG = ROOT / "doc" / "out_core_layout.png"
+GENERATED = ("doc/datasheet.md", "doc/datasheet_levels.png", "doc/datasheet_eyes.png",
+             "doc/datasheet_step.png", "doc/datasheet_startup.png")
+STEP_PAIRS = ((0, 1), (0, 2), (0, 3), (1, 0), (2, 0), (3, 0))
+GENERATOR = "blue_ladder/datasheet.py"
+
+SWEEP_CODES = range(16)
+SWEEP_HOLD = 10
+EYE_CORNERS = ("tt", "ss")
+PNG_LIMIT = 60_000
+
+# nominal code laws, drawn beside the sweep
+BIAS_MA = (6.0, 0.4)
+STEP_MA = (1.0, 0.1)
+
+PORTS = {
+    "ina_p": ("input", "1.8 V", "data input A (MSB), true side, MCML from 50 ohm"),
+    "ina_n": ("input", "1.8 V", "data input A (MSB), complement"),
+    "inb_p": ("input", "1.8 V", "data input B (LSB), true side, MCML from 50 ohm"),
+    "inb_n": ("input", "1.8 V", "data input B (LSB), complement"),
+    "bias_0 to bias_3": ("input", "1.8 V", "static bias code, bias_3 the MSB"),
+    "mod_0 to mod_3": ("input", "1.8 V", "static modulation code, mod_3 the MSB"),
+    "iref": ("input", "1.8 V", "reference current into the macro"),
+    "out": ("output", "3.3 V", "VCSEL cathode through the pad and bond wire, sinks the VCSEL current"),
+    "vanode": ("supply", "3.3 V", "VCSEL anode rail, which also feeds the cascode bias"),
+    "vdd": ("supply", "1.8 V", "core supply"),
+    "vss": ("ground", "0 V", "core ground"),
+    "vssm": ("ground", "0 V", "modulation return of the output slices, taken to ground apart from vss"),
+}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"datasheet: {message}", file=sys.stderr, flush=True)
+
+
+def relative(path):
+    path = pathlib.Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def join_words(words):
+    words = list(words)
+    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else "".join(words)
+
+
+def need(path):
+    path = pathlib.Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise DatasheetError(f"{relative(path)}: missing or empty")
+    return path
+
+
+# configuration
+
+@dataclasses.dataclass
+class Row:
+    name: str
+    bench: str
+    figure: str
+    about: str
+    unit: str
+    minimum: float | None
+    maximum: float | None
+    corners: list
+    at: dict
+    samples: int
+    stretch: bool
+    project: bool
+
+
+@dataclasses.dataclass
+class Config:
+    rows: list
+    corners: list
+    processes: dict
+    corner_table: dict
+    benches: dict
+
+
+def load_config(name):
+    path = need(ROOT / name)
+    own = tomllib.loads(path.read_text())
+    layers = []
+    if "include" in own:
+        layers.append((tomllib.loads(need(ROOT / own["include"]).read_text()), False))
+    layers.append((own, "include" in own))
+
+    corners, benches, rows = [], {}, []
+    for data, project in layers:
+        corners += data.get("corner", [])
+        for bench in data.get("bench", []):
+            benches[bench["name"]] = bench
+        for spec in data.get("spec", []):
+            bench, _, figure = spec["figure"].partition(".")
+            rows.append(Row(spec["name"], bench, figure, spec.get("about", spec["name"]),
+                            spec.get("unit", ""), spec.get("min"), spec.get("max"),
+                            spec.get("corners", []), spec.get("at", {}), spec.get("samples", 0),
+                            spec.get("stretch", False), project))
+    names = [corner["name"] for corner in corners]
+    for row in rows:
+        row.corners = row.corners or names
+        unknown = set(row.corners) - set(names)
+        if unknown:
+            raise DatasheetError(f"{name}: row {row.name} names unknown corners {sorted(unknown)}")
+    processes = {corner["process"]: corner["name"] for corner in corners}
+    return Config(rows, names, processes, {corner["name"]: corner for corner in corners}, benches)
+
+
+def read_pending():
+    entries = {}
+    for number, line in enumerate(need(PENDING).read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2:
+            raise DatasheetError(f"signoff/pending:{number}: no reason after {parts[0]!r}")
+        entries[parts[0]] = parts[1].strip()
+    return entries
+
+
+def pending_for(pending, config_name, row_name):
+    for key, reason in pending.items():
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec" and fnmatch.fnmatch(config_name, parts[0]) \
+                and fnmatch.fnmatch(row_name, parts[2]):
+            return reason
+    return None
+
+
+def short_reason(reason):
+    if ";" in reason:
+        text = reason.split(";", 1)[1]
+    else:
+        text = reason.split(":", 1)[0]
+    return re.sub(r"\s*\(note [^)]*\)\s*$", "", text).strip()
+
+
+# runs
+
+def git_state():
+    def git(*arguments):
+        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        if result.returncode:
+            raise DatasheetError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
+        return result.stdout
+
+    commit = git("rev-parse", "--short=7", "HEAD").strip()
+    changed = []
+    for line in git("status", "--porcelain", "--untracked-files=all").splitlines():
+        path = line[3:].split(" -> ")[-1]
+        if path not in GENERATED:
+            changed.append(path)
+    return commit, changed
+
+
+def run_logged(command, log_path):
+    """Run a command from the project root with its output in log_path; return code and seconds."""
+    log_path.parent.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    with open(log_path, "w") as log:
+        log.write("$ " + " ".join(command) + "\n")
+        log.flush()
+        code = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+    return code, time.monotonic() - start
+
+
+def signoff_run(config_name, folder):
+    command = ["signoff", "run", config_name]
+    progress(f"running {' '.join(command)}")
+    log = WORK / "logs" / f"signoff_{pathlib.Path(config_name).stem}.log"
+    code, seconds = run_logged(command, log)
+    report = folder / "report.json"
+    if code not in (0, 1) or not report.is_file():
+        raise DatasheetError(f"{' '.join(command)} exited {code} without a report (log {relative(log)})")
+    progress(f"{' '.join(command)} done in {seconds:.0f} s")
+    return {"command": " ".join(command), "seconds": round(seconds), "code": code, "reused": False}
+
+
+def copy_signoff(source, target, extra):
+    for name in ("report.json", "spec/table.md", "spec/values.csv", *extra):
+        need(source / name)
+    if target.exists():
+        shutil.rmtree(target)
+    for name in ("report.json", "spec/table.md", "spec/values.csv", *extra):
+        (target / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(source / name, target / name)
+
+    # keep each run's log, the waveforms and the model's fit, which the next run would delete
+    kept = [*(source / "spec").glob("*/*/*"), *(source / "spec").glob("model/*/runs/transitions/*.txt")]
+    for path in kept:
+        if path.suffix in (".log", ".txt", ".cmd", ".json"):
+            copy = target / path.relative_to(source)
+            copy.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(path, copy)
+    progress(f"copied {relative(source)} to {relative(target)}")
+
+
+def stale_inputs(report_path):
+    """Return the recorded inputs of a sign-off whose content differs from the tree now."""
+    inputs = json.loads(report_path.read_text()).get("inputs", {})
+    stale = []
+    for name, digest in inputs.items():
+        path = (ROOT / name).resolve()
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            stale.append(relative(path))
+    return sorted(stale)
+
+
+def signoff_note(folder, commit, record):
+    """Return a sentence on a sign-off run with its verdict and the inputs changed since."""
+    verdict = json.loads(need(folder / "report.json").read_text())["verdict"]
+    text = f"`{record['command']}`, which ended SIGNOFF {verdict}."
+    stale = stale_inputs(folder / "report.json")
+    if stale:
+        progress(f"{record['command']}: recorded inputs differ now: {', '.join(stale)}")
+    sources = [path for path in stale if not path.endswith(".gds")]
+    if sources:
+        text += f" Its recorded inputs differ from commit {commit} in {join_words(sources)}."
+    if len(sources) < len(stale):
+        text += (" Its GDS differs in hash from the one drawn now, which alone says nothing of the "
+                 "geometry, since Magic writes the drawing time into each GDS.")
+    return text
+
+
+@dataclasses.dataclass
+class Job:
+    name: str
+    command: list
+    width: int
+
+
+def sim_jobs(config, jobs):
+    base = ["signoff", "sim", CONFIG]
+    typical = config.processes["tt"]
+    listed = []
+
+    # longest first: the PRBS transients, then the runs with many points
+    benches = sorted({row.bench for row in config.rows if row.bench in config.benches},
+                     key=lambda bench: (bench != "prbs", bench))
+    for bench in benches:
+        combinations = {tuple(sorted(row.at.items())) for row in config.rows if row.bench == bench}
+        width = min(jobs, len(combinations | {()}))
+        corners = [corner for corner in config.corners
+                   if any(corner in row.corners for row in config.rows if row.bench == bench)]
+        for corner in corners:
+            name = f"sch_{bench}_{corner}"
+            listed.append(Job(name, base + [bench, "--corner", corner, "--schematic", "--samples", "0",
+                                            "-j", str(width), "--out", f"build/datasheet/{name}"], width))
+
+    wide = []
+    for row in config.rows:
+        if row.samples:
+            name = f"sch_{row.bench}_{typical}_mismatch"
+            wide.append(Job(name, base + [row.bench, "--corner", typical, "--schematic", "--samples",
+                                          str(row.samples), "-j", str(jobs), "--out",
+                                          f"build/datasheet/{name}"], jobs))
+    codes = ",".join(str(code) for code in SWEEP_CODES)
+    for swept, held in (("bias_code", "mod_code"), ("mod_code", "bias_code")):
+        name = f"sweep_{swept}"
+        wide.append(Job(name, base + ["levels", "--corner", typical, "--at", f"{swept}={codes}",
+                                      "--at", f"{held}={SWEEP_HOLD}", "--samples", "0", "-j",
+                                      str(jobs), "--out", f"build/datasheet/{name}"], jobs))
+    prbs = [job for job in listed if job.name.startswith("sch_prbs_")]
+    return prbs + wide + [job for job in listed if job not in prbs]
+
+
+def run_jobs(listed, jobs):
+    """Run the jobs with at most `jobs` simulations at a time; return their records."""
+    lock = threading.Condition()
+    free = [jobs]
+    records = {}
+    waiting = list(listed)
+
+    def work(job):
+        code, seconds = run_logged(job.command, WORK / "logs" / f"{job.name}.log")
+        with lock:
+            free[0] += job.width
+            records[job.name] = {"command": " ".join(job.command), "code": code,
+                                 "seconds": round(seconds)}
+            progress(f"{job.name} exited {code} after {seconds:.0f} s ({len(records)} of {len(listed)})")
+            lock.notify_all()
+
+    threads = []
+    with lock:
+        while waiting:
+            job = next((job for job in waiting if job.width <= free[0]), None)
+            if job is None:
+                lock.wait()
+                continue
+            waiting.remove(job)
+            free[0] -= job.width
+            progress(f"start {job.name}: {' '.join(job.command)}")
+            thread = threading.Thread(target=work, args=(job,))
+            thread.start()
+            threads.append(thread)
+    for thread in threads:
+        thread.join()
+    return [records[job.name] | {"name": job.name} for job in listed]
+
+
+# tables
+
+@dataclasses.dataclass
+class Value:
+    where: str
+    value: float
+
+
+@functools.cache
+def read_values(folder):
+    path = need(folder / "spec" / "values.csv")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != ["row", "where", "value", "unit", "netlist"]:
+            raise DatasheetError(f"{relative(path)}: unexpected header {header}")
+        for number, fields in enumerate(reader, 2):
+            if len(fields) != 5:
+                raise DatasheetError(f"{relative(path)}:{number}: expected 5 fields, found {len(fields)}")
+            try:
+                value = float(fields[2])
+            except ValueError:
+                raise DatasheetError(f"{relative(path)}:{number}: value {fields[2]!r} is not a number")
+            if not math.isfinite(value):
+                raise DatasheetError(f"{relative(path)}:{number}: value {fields[2]!r} is not finite")
+            values.setdefault(fields[0], []).append(Value(fields[1], value))
+    return values
+
+
+def parse_limit(text, where):
+    minimum = maximum = None
+    for part in text.split(","):
+        match = re.fullmatch(r"\s*at (least|most) (\S+)\s*", part)
+        if not match:
+            raise DatasheetError(f"{where}: limit {text!r} not understood")
+        number = float(match.group(2))
+        if match.group(1) == "least":
+            minimum = number
+        else:
+            maximum = number
+    return minimum, maximum
+
+
+def read_table(folder, config):
+    """Check spec/table.md against the configuration and return each row's status text."""
+    path = need(folder / "spec" / "table.md")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("| Row | Limit |"):
+        raise DatasheetError(f"{relative(path)}: no table header")
+    body = [line for line in lines[2:] if line.strip()]
+    if len(body) != len(config.rows):
+        raise DatasheetError(f"{relative(path)}: {len(body)} rows against {len(config.rows)} in {CONFIG}")
+    status = {}
+    for number, (line, row) in enumerate(zip(body, config.rows), 3):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise DatasheetError(f"{relative(path)}:{number}: expected 8 cells, found {len(cells)}")
+        if cells[0] != row.about:
+            raise DatasheetError(f"{relative(path)}:{number}: row {cells[0]!r} is not {row.name}")
+        if parse_limit(cells[1], f"{relative(path)}:{number}") != (row.minimum, row.maximum):
+            raise DatasheetError(f"{relative(path)}:{number}: limit {cells[1]!r} differs from {row.name}")
+        status[row.name] = cells[7]
+    return status
+
+
+def meets(row, value):
+    return ((row.minimum is None or value >= row.minimum)
+            and (row.maximum is None or value <= row.maximum))
+
+
+def worst(row, values):
+    def margin(item):
+        low = item.value - row.minimum if row.minimum is not None else math.inf
+        high = row.maximum - item.value if row.maximum is not None else math.inf
+        return min(low, high)
+    return min(values, key=margin)
+
+
+def at_folder(corner, at):
+    return "_".join([corner] + [f"{name}_{value}" for name, value in sorted(at.items())])
+
+
+@dataclasses.dataclass
+class Cell:
+    value: float | None
+    count: int
+    log: str
+
+
+def pick(row, corner, values, folder, job_log):
+    """Return the row's figure at one corner of one view, worst of its samples."""
+    found = [item for item in values.get(row.name, []) if item.where.split()[0] == corner
+             and ("sample" in item.where) == bool(row.samples)]
+    if found:
+        return Cell(worst(row, found).value, len(found), "")
+    log = folder / "spec" / row.bench / at_folder(corner, row.at) / "run.log"
+    return Cell(None, 0, relative(log if log.is_file() else job_log))
+
+
+def format_number(value):
+    if value == 0:
+        return "0"
+    if abs(value) >= 100:
+        return f"{value:.1f}"
+    return f"{value:.4g}"
+
+
+def format_limit(row):
+    unit = f" {row.unit}" if row.unit else ""
+    if row.minimum is not None and row.maximum is not None:
+        return f"{format_number(row.minimum)} to {format_number(row.maximum)}{unit}"
+    if row.minimum is not None:
+        return f"at least {format_number(row.minimum)}{unit}"
+    return f"at most {format_number(row.maximum)}{unit}"
+
+
+# sections
+
+def section_overview(ports, conditions, reference_ua, diagram):
+    lines = [
+        "blue-ladder is a PAM-4 driver macro on SKY130 for an 850 nm VCSEL in the transmit lane of a "
+        "short-reach multimode optical link. It sends 2.5 Gbaud (5 Gb/s) from two MCML data inputs, A "
+        "as the most significant bit and B as the least. The two bits are Gray-coded onto three "
+        "thermometer bits, and each bit switches one common-source output slice, so that the VCSEL "
+        "current rises by one modulation step for each level above the lowest. Two static 4-bit codes "
+        "set the bias current (6 mA plus 0.4 mA a code step) and the modulation step (1.0 mA plus "
+        "0.1 mA a code step) from a reference current.",
+        "",
+        "## Pins",
+        "",
+        "| Port | Direction | Domain | Function |",
+        "|---|---|---|---|",
+    ]
+    lines += [f"| {name} | {direction} | {domain} | {function} |"
+              for name, (direction, domain, function) in ports.items()]
+    lines += [
+        "",
+        "## Operating conditions",
+        "",
+        "| Quantity | Minimum | Typical | Maximum |",
+        "|---|---|---|---|",
+    ]
+    for label, (low, typical, high), unit in conditions:
+        lines.append(f"| {label} | {low:g} {unit} | {typical:g} {unit} | {high:g} {unit} |")
+    lines.append(f"| Reference current into iref | | {reference_ua:g} uA | |")
+    supply, anode = conditions[0][1], conditions[1][1]
+    lines += [
+        "",
+        f"The anode rail is {anode[1]:g} V within {100 * (anode[2] / anode[1] - 1):.0f}% and follows the "
+        f"supply corner, so that {supply[0]:g} V is taken with {anode[0]:g} V and {supply[2]:g} V with "
+        f"{anode[2]:g} V.",
+        "",
+        "## Block diagram",
+        "",
+        "```",
+        diagram,
+        "```",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def section_rows(config, views, pending, provenance):
+    labels = [process for process in ("tt", "ss", "ff") if process in config.processes]
+    header = ["Row", "Limit"] + [f"Schematic {label}" for label in labels] \
+        + [f"Extracted {label}" for label in labels] + ["Status"]
+    lines = [
+        "Each row is held at all three corners unless it names fewer, with codes 1010 (10 mA bias, "
+        "2.0 mA a step) unless its text gives others. The schematic columns simulate every cell from "
+        "its schematic. "
+        "The extracted columns simulate out_core from its layout (capacitance only) and every other "
+        "cell from its schematic. Each figure is marked met or missed against the limit. A dash marks "
+        "a corner at which the row is not specified, and the mismatch row gives the worst of its "
+        "samples at typical.",
+        "",
+        "| " + " | ".join(header) + " |",
+        "|" + "---|" * len(header),
+    ]
+    for row in config.rows:
+        text = row.about + (" (project row)" if row.project else "")
+        text += " (stretch)" if row.stretch else ""
+        cells = [text, format_limit(row)]
+        measured, missed = False, False
+        for view in views:
+            for label in labels:
+                corner = config.processes[label]
+                if corner not in row.corners or (row.samples and label != "tt"):
+                    cells.append("—")
+                    continue
+                cell = view.cells[row.name][corner]
+                if row.bench not in config.benches:
+                    cells.append("not measured")
+                elif cell.value is None:
+                    cells.append(f"no value ({cell.log})")
+                else:
+                    mark = "met" if meets(row, cell.value) else "missed"
+                    samples = f", worst of {cell.count}" if row.samples else ""
+                    cells.append(f"{format_number(cell.value)} {mark}{samples}")
+                    if view.judged:
+                        measured = True
+                        missed |= mark == "missed"
+        reason = pending_for(pending, "blue_ladder", row.name)
+        if row.bench not in config.benches:
+            status = f"open: {short_reason(reason)}" if reason else "not measured, no bench yet"
+        elif reason:
+            status = f"{'missed, ' if missed else ''}open: {short_reason(reason)}"
+        elif not measured:
+            status = "no value"
+        else:
+            status = "missed" if missed else "met"
+        if row.stretch:
+            status = f"stretch, {status}"
+        cells.append(status)
+        lines.append("| " + " | ".join(cells) + " |")
+    lines += ["", provenance, ""]
+    return "\n".join(lines)
+
+
+def section_levels(sweeps, picture, commands, corner):
+    bias = sweeps["bias_code"]
+    modulation = sweeps["mod_code"]
+    low, high = bias[min(bias)], bias[max(bias)]
+    steps_low = np.diff(modulation[min(modulation)])
+    steps_high = np.diff(modulation[max(modulation)])
+    lines = [
+        f"![Level currents against the codes at typical]({picture.name})",
+        "",
+        f"The figure gives the settled VCSEL current of each level at {corner} on the extracted "
+        f"core. On the left the bias code runs from 0000 to 1111 with the modulation code at 1010, and "
+        f"on the right the modulation code runs over the same range with the bias code at 1010. The "
+        f"dashed lines are the nominal laws, and `make datasheet` draws the plot from the sweeps "
+        f"below. The lowest level runs from {low[0]:.2f} mA at bias 0000 to "
+        f"{high[0]:.2f} mA at 1111. The level steps lie between {steps_low.min():.3f} and "
+        f"{steps_low.max():.3f} mA at modulation 0000 and between {steps_high.min():.3f} and "
+        f"{steps_high.max():.3f} mA at 1111.",
+        "",
+        "The sweeps come from these commands:",
+        "",
+    ]
+    lines += [f"    {command}" for command in commands]
+    lines.append("")
+    return "\n".join(lines)
+
+
+def section_eyes(eyes, picture, command):
+    lines = [
+        f"![Eye diagrams at tt and ss on the extracted core]({picture.name})",
+        "",
+        "The eyes are the VCSEL current of the PRBS7 run at 2.5 Gbaud with codes 1010, folded over two "
+        "UI from half a UI before each symbol slot, which is delayed by the latency that the eye "
+        "measurement finds. The dashed lines are the decision thresholds midway between the settled "
+        "levels, and `make datasheet` draws the plot.",
+        "",
+        "| Corner | Latency | Lower eye | Middle eye | Upper eye | Symbol errors |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner, figures in eyes.items():
+        lines.append(f"| {corner} | {figures['latency_ps']:.0f} ps | {figures['eye_lower_ui']:.4g} UI | "
+                     f"{figures['eye_middle_ui']:.4g} UI | {figures['eye_upper_ui']:.4g} UI | "
+                     f"{figures['symbol_errors']} |")
+    lines += ["", f"The waveforms are the prbs.txt files of `{command}`, measured again with the "
+              "functions of the sign-off's eye measurement, which agree with the figures it printed.", ""]
+    return "\n".join(lines)
+
+
+def section_noise(config, views, rows):
+    labels = [process for process in ("tt", "ss", "ff") if process in config.processes]
+    header = ["Level"] + [f"{view.title} {label}" for view in views for label in labels]
+    lines = [
+        "The output current noise is integrated from 1 MHz to 2.5 GHz at each static level. These are "
+        "estimates from `.noise` at the operating point of each level, since ngspice has no periodic "
+        f"noise analysis. The stretch rows hold each level to {format_limit(rows[0])}. The figures "
+        "come from the runs of the specification table.",
+        "",
+        "| " + " | ".join(header) + " |",
+        "|" + "---|" * len(header),
+    ]
+    for level, row in enumerate(rows):
+        cells = [str(level)]
+        for view in views:
+            for label in labels:
+                cell = view.cells[row.name][config.processes[label]]
+                cells.append(f"no value ({cell.log})" if cell.value is None
+                             else f"{format_number(cell.value)} uA")
+        lines.append("| " + " | ".join(cells) + " |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def section_power(config, power, limit_row):
+    lines = [
+        "The prbs bench prints the mean 1.8 V power and the mean 3.3 V rail current over the measured "
+        "PRBS7 symbols, with codes 1010. The rail current is the VCSEL current plus the cascode bias "
+        f"that the macro draws from vanode. The 1.8 V power row holds {format_limit(limit_row)} at "
+        f"{join_words(limit_row.corners)}. The figures come from the runs of the specification table.",
+        "",
+        "| Corner | Schematic 1.8 V power | Schematic 3.3 V current | Extracted 1.8 V power | "
+        "Extracted 3.3 V current |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in config.corners:
+        cells = [corner]
+        for view in ("schematic", "extracted"):
+            figures, log = power[view][corner]
+            for name, unit in (("p18_mw", "mW"), ("i33_ma", "mA")):
+                cells.append(f"{figures[name]:.2f} {unit}" if name in figures else f"no value ({log})")
+        lines.append("| " + " | ".join(cells) + " |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def section_model(figures, fit, command):
+    lines = [
+        "The model gives the VCSEL current as the sum of each level's settled current, with its "
+        "error from the levels bench, and the fitted response of each transition, timed from the "
+        "input pins. A transition that ends a one-symbol run is shifted by its own fitted delay. "
+        "The jitter is Gaussian, with the output noise from .noise over the edge's slope, and the "
+        "levels move with the supplies by the sensitivities from levels runs with vdd and vanode "
+        f"moved. The model bench fits all of it at tt on the extracted core (`{command}`), runs "
+        "the transistor PRBS7 run beside it and measures both with the same eye measurement over "
+        "the same symbols, the model's jitter off. The PRBS15 eyes have the jitter on.",
+        "",
+        "| Figure | Lower eye | Middle eye | Upper eye |",
+        "|---|---|---|---|",
+    ]
+    for label, prefix in (("PRBS7 at 2.5 Gbaud, transistors", "transistor_"),
+                          ("PRBS7 at 2.5 Gbaud, model", "model_prbs7_"),
+                          ("PRBS15 at 2.5 Gbaud, model", "prbs15_2g5_"),
+                          ("PRBS15 at 3 Gbaud, model", "prbs15_3g_")):
+        cells = [f"{figures[prefix + name]:.4g} UI" for name in eye.EYE_NAMES]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    noise = ", ".join(f"{value:.1f}" for value in fit["noise_ua"])
+    lines += [
+        "",
+        f"The largest difference of the PRBS7 eyes is {figures['eye_error_ui']:.4g} UI. The fitted "
+        f"responses leave at most {figures['fit_rms_error_pct']:.2f}% of a step as rms error, the "
+        f"largest jitter sigma is {figures['jitter_sigma_ps']:.2f} ps from {noise} uA rms at the "
+        f"four levels, and the pins cross {fit['pin_delay_ps']:.1f} ps after the sources' symbol "
+        "boundaries. `make model` fits the model at any corner and prints its PRBS15 eyes.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def section_step(fit, picture, command):
+    shapes = fit["transitions"]
+    lines = [
+        f"![Single-step responses on the extracted core at tt]({picture.name})",
+        "",
+        "The plot shows the VCSEL current of the model bench's transitions run at tt against the "
+        "time from the input pins' crossing, each step from a settled level, with the model's "
+        f"fitted response over it (`{command}`).",
+        "",
+        "| Transition | Start | End | Mid-current after the pins | rms fit error |",
+        "|---|---|---|---|---|",
+    ]
+    for start, end in STEP_PAIRS:
+        shape = shapes[model.transition_key(start, end)]
+        middle, _ = model.mid_crossing(shape)
+        lines.append(f"| {start} to {end} | {shape['start_ma']:.3f} mA | {shape['end_ma']:.3f} mA | "
+                     f"{middle * 1e12:.0f} ps | {shape['rms_error'] * 100:.2f}% |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def section_startup(config, values, picture, command):
+    time_row = next(row for row in config.rows if row.figure == "powerup.startup_us")
+    stress_row = next(row for row in config.rows if row.figure == "powerup.v18_max_v")
+    lines = [
+        f"![Start-up at tt in both supply orders]({picture.name})",
+        "",
+        "The powerup bench ramps vdd and vanode over 100 ns each, one 2 us after the other, with the "
+        "inputs held at the top symbol. The start-up time runs from the later ramp until the VCSEL "
+        f"current stays within 5% of its settled level ({format_limit(time_row)} us). The stress "
+        "figure is the highest voltage to ground on any terminal of a 1.8 V device during the run "
+        f"({format_limit(stress_row)} V). The figures are the extracted sign-off's (`{command}`).",
+        "",
+        "| Corner | Order | Start-up | Highest 1.8 V terminal |",
+        "|---|---|---|---|",
+    ]
+    for corner in config.corners:
+        for order, label in ((0, "vdd first"), (1, "vanode first")):
+            cells = []
+            for row in (time_row, stress_row):
+                found = [item.value for item in values.get(row.name, [])
+                         if item.where == f"{corner} vanode_first={order}"]
+                cells.append(f"{format_number(found[0])} {row.unit}" if found else "no value")
+            lines.append(f"| {corner} | {label} | " + " | ".join(cells) + " |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def section_layout(draw, core, picture, note):
+    corners = " / ".join(corner for corner, _ in core["load"])
+    loads = " / ".join(f"{format_number(value)}" for _, value in core["load"])
+    missed = [corner for corner, value in core["load"] if value > core["limit"]]
+    lines = [
+        f"![out_core layout]({picture.name})",
+        "",
+        "out_core holds the three slices with their cascodes, the bias-split devices, the followers "
+        "and their sinks. It is drawn in Magic by `make draw`, and `make picture` renders the "
+        "picture above.",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| Cell | {draw['cell']} |",
+    ]
+    lines += [f"| vssm strap of slice {slice_name} | {text} |" for slice_name, text in draw["straps"]]
+    lines += [
+        f"| Shared part of vssm | {draw['shared']} |",
+        f"| Wiring capacitance on out (extraction) | {core['out_ff']:.0f} fF in all, "
+        + ", ".join(f"{value:.0f} fF to {net}" for net, value in core["out_parts"]) + " |",
+        f"| Extraction | {core['devices']} devices, {core['capacitors']} capacitors |",
+        f"| Capacitance on out at 1 GHz, core alone at the top symbol with the pad, {corners} | "
+        f"{loads} pF, " + (f"missed at {' and '.join(missed)}" if missed else "met") + " |",
+        "",
+        f"The strap resistances are computed by the drawing script from the drawn widths, since the "
+        f"extraction holds capacitance only. The rest comes from {note} Its DRC reports "
+        f"\"{core['drc']}\" and its LVS reports "
+        f"\"{core['lvs']}\". The capacitance row holds {format_limit(core['row'])}.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def section_open(config, core_config, pending):
+    rows = {f"blue_ladder:{row.name}": row for row in config.rows}
+    rows.update({f"out_core:{row.name}": row for row in core_config.rows})
+    lines = [
+        "These rows are open. The figure is the one that the design reaches now, and the reason is "
+        "the one recorded with the open item.",
+        "",
+        "| Row | Figure | Reason |",
+        "|---|---|---|",
+    ]
+    others = []
+    for key, reason in pending.items():
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            row = rows.get(f"{parts[0]}:{parts[2]}")
+            if row is None:
+                raise DatasheetError(f"signoff/pending: {key} names no row")
+            if ";" in reason:
+                figure, why = (part.strip() for part in reason.split(";", 1))
+            else:
+                figure, why = "no figure", reason
+            lines.append(f"| {row.about} ({parts[0]}) | {figure} | {why} |")
+        else:
+            others.append((key, reason))
+    lines += ["", "These parts are not built or not checked yet.", "", "| Item | State |", "|---|---|"]
+    lines += [f"| {key} | {reason} |" for key, reason in others]
+    lines.append("")
+    return "\n".join(lines)
+
+# inputs of the sections
+
+def read_ports():
+    text = need(TOP_NETLIST).read_text()
+    match = re.search(r"^\.subckt\s+blue_ladder\s+(.*?)^(?!\+)", text, re.M | re.S)
+    if not match:
+        raise DatasheetError(f"{relative(TOP_NETLIST)}: no .subckt blue_ladder")
+    ports = match.group(1).replace("\n+", " ").split()
+    listed = []
+    for name in PORTS:
+        bus = re.fullmatch(r"(\w+)_0 to \1_3", name)
+        listed += [f"{bus.group(1)}_{bit}" for bit in range(4)] if bus else [name]
+    if sorted(ports) != sorted(listed):
+        raise DatasheetError(f"{relative(TOP_NETLIST)}: ports {' '.join(ports)} differ from the pin "
+                             f"table ({' '.join(listed)})")
+    return PORTS
+
+
+def read_conditions(config):
+    corners = [config.corner_table[name] for name in config.corners]
+    typical = config.corner_table[config.processes["tt"]]
+
+    def spread(key, parameter=False):
+        values = [corner["params"][key] if parameter else corner[key] for corner in corners]
+        middle = typical["params"][key] if parameter else typical[key]
+        return min(values), middle, max(values)
+
+    conditions = [("vdd", spread("vdd"), "V"), ("vanode", spread("vanode", True), "V"),
+                  ("Temperature", spread("temp"), "C")]
+    match = re.search(r"^iref\s+vdd\s+iref\s+(\d+(?:\.\d+)?)u\s*$", need(HARNESS).read_text(), re.M)
+    if not match:
+        raise DatasheetError(f"{relative(HARNESS)}: no iref source")
+    return conditions, float(match.group(1))
+
+
+def read_diagram():
+    text = need(README).read_text()
+    match = re.search(r"^## Block diagram\s*\n+```\n(.*?)\n```", text, re.M | re.S)
+    if not match:
+        raise DatasheetError("README.md: no block diagram under '## Block diagram'")
+    return match.group(1)
+
+
+def read_printed(path):
+    figures = {}
+    for line in need(path).read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"([a-z][a-z0-9_]*) = (\S+)", line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise DatasheetError(f"{relative(path)}: {line.strip()!r} is not a number")
+    return figures
+
+
+def read_sweep(folder, swept, held):
+    values = read_values(folder)
+    wheres = sorted({item.where for item in values.get("step_ratio", [])})
+    levels = {}
+    for where in wheres:
+        fields = dict(part.split("=") for part in where.split()[1:])
+        code = int(float(fields[swept]))
+        if int(float(fields[held])) != SWEEP_HOLD:
+            raise DatasheetError(f"{relative(folder)}: run {where!r} is not at {held}={SWEEP_HOLD}")
+        run = folder / "spec" / "levels" / where.replace(" ", "_").replace("=", "_")
+        printed = read_printed(run / "run.log")
+        missing = [f"l{level}_ma" for level in range(4) if f"l{level}_ma" not in printed]
+        if missing:
+            raise DatasheetError(f"{relative(run / 'run.log')}: no value for {', '.join(missing)}")
+        levels[code] = [printed[f"l{level}_ma"] for level in range(4)]
+    absent = sorted(set(SWEEP_CODES) - set(levels))
+    if absent:
+        raise DatasheetError(f"{relative(folder)}: no run at {swept} {absent}")
+    return levels
+
+
+def read_draw_log():
+    text = need(DRAW_LOG).read_text()
+    straps = re.findall(r"^out_core: vssm strap (\w) ([\d.]+) ohm", text, re.M)
+    shared = re.search(r"^out_core: vssm shared ([\d.]+) ohm", text, re.M)
+    cell = re.search(r"^out_core: cell ([\d.]+) um by ([\d.]+) um", text, re.M)
+    if len(straps) != 3 or not shared or not cell:
+        raise DatasheetError(f"{relative(DRAW_LOG)}: no strap resistances or cell size")
+    return {"straps": [(name, f"{value} ohm") for name, value in straps],
+            "shared": f"{shared.group(1)} ohm",
+            "cell": f"{cell.group(1)} um by {cell.group(2)} um"}
+
+
+def read_core(core_config):
+    report = json.loads(need(CORE / "report.json").read_text())
+    netlist = need(CORE / "netlists" / "out_core.spice").read_text()
+    if "extracted by Magic" not in netlist.splitlines()[0]:
+        raise DatasheetError(f"{relative(CORE / 'netlists' / 'out_core.spice')}: not an extraction")
+    parts = {}
+    for line in netlist.splitlines():
+        fields = line.split()
+        if line.startswith("C") and "out" in fields[1:3]:
+            other = fields[2] if fields[1] == "out" else fields[1]
+            parts[other] = parts.get(other, 0.0) + float(fields[3]) * 1e15
+    if not parts:
+        raise DatasheetError("the out_core extraction has no capacitor on out")
+    row = core_config.rows[0]
+    values = read_values(CORE).get(row.name, [])
+    load = []
+    for corner in core_config.corners:
+        found = [item.value for item in values if item.where.split()[0] == corner]
+        if not found:
+            raise DatasheetError(f"{relative(CORE / 'spec' / 'values.csv')}: no {row.name} at {corner}")
+        load.append((corner, found[0]))
+    checks = report["checks"]
+    drc = "; ".join(item["text"] for item in checks["drc"]["items"])
+    lvs = "; ".join(item["text"] for item in checks["lvs"]["items"])
+    if checks["drc"]["status"] != "pass" or checks["lvs"]["status"] != "pass":
+        drc += f" (DRC {checks['drc']['status']}, LVS {checks['lvs']['status']})"
+    grouped = sorted(parts.items(), key=lambda item: -item[1])
+    return {"verdict": report["verdict"], "drc": drc, "lvs": lvs, "row": row,
+            "limit": row.maximum, "load": load, "out_ff": sum(parts.values()), "out_parts": grouped,
+            "devices": sum(1 for line in netlist.splitlines() if line.startswith("X")),
+            "capacitors": sum(1 for line in netlist.splitlines() if line.startswith("C"))}
+
+
+# plots
+
+def save_png(figure, path, description):
+    from PIL import Image, PngImagePlugin
+
+    # reduce to a 64-colour palette, which keeps each plot near 30 kB
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=90, format="png")
+    image = Image.open(buffer).convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Title", path.name)
+    info.add_text("Software", f"{GENERATOR} (make datasheet)")
+    info.add_text("Description", description)
+    image.save(path, format="PNG", optimize=True, pnginfo=info)
+    size = path.stat().st_size
+    if size >= PNG_LIMIT:
+        raise DatasheetError(f"{relative(path)}: {size} bytes, over the {PNG_LIMIT} byte budget")
+    progress(f"wrote {relative(path)}, {size // 1000} kB")
+
+
+def plot_levels(pyplot, sweeps, path, description):
+    figure, axes = pyplot.subplots(1, 2, figsize=(10, 4), sharey=True)
+    codes = np.array(list(SWEEP_CODES))
+    for axis, swept, title in ((axes[0], "bias_code", "bias code, modulation 1010"),
+                               (axes[1], "mod_code", "modulation code, bias 1010")):
+        levels = np.array([sweeps[swept][code] for code in codes])
+        for level in range(4):
+            axis.plot(codes, levels[:, level], marker="o", markersize=3, label=f"level {level}")
+        if swept == "bias_code":
+            nominal_low = BIAS_MA[0] + BIAS_MA[1] * codes
+            nominal_step = np.full(codes.shape, STEP_MA[0] + STEP_MA[1] * SWEEP_HOLD)
+        else:
+            nominal_low = np.full(codes.shape, BIAS_MA[0] + BIAS_MA[1] * SWEEP_HOLD)
+            nominal_step = STEP_MA[0] + STEP_MA[1] * codes
+        for level in range(4):
+            axis.plot(codes, nominal_low + level * nominal_step, color="0.5", linestyle="--",
+                      linewidth=0.8, label="nominal" if level == 0 else None)
+        axis.set_xlabel(title)
+        axis.set_xticks(codes[::3])
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("VCSEL current (mA)")
+    axes[0].legend(fontsize=8, loc="upper left")
+    figure.suptitle("Settled level currents, tt_1v80_27C, extracted out_core", fontsize=10)
+    figure.tight_layout()
+    save_png(figure, path, description)
+    pyplot.close(figure)
+
+
+def plot_steps(pyplot, waveform, fit, path, description):
+    time, current, va, vb = waveform
+    _, settled_steps, _ = model_fit.transition_plan()
+    figure, axes = pyplot.subplots(1, 2, figsize=(10, 3.6))
+    tau = np.arange(-0.2e-9, 1.5e-9, 2e-12)
+    for axis, pairs, title in ((axes[0], STEP_PAIRS[:3], "turn-on"), (axes[1], STEP_PAIRS[3:], "turn-off")):
+        for colour, (start, end) in zip(("tab:blue", "tab:orange", "tab:green"), pairs):
+            symbol = next(symbol for symbol, first, last in settled_steps if (first, last) == (start, end))
+            pins = model_fit.pin_crossing(time, va, vb, start, end, model_fit.T0 + symbol * model_fit.UI)
+            shape = fit["transitions"][model.transition_key(start, end)]
+            measured = np.interp(pins + tau, time, current) * 1e3
+            fitted = shape["start_ma"] + (shape["end_ma"] - shape["start_ma"]) * model.step_shape(tau, shape)
+            axis.plot(tau * 1e12, measured, color=colour, linewidth=1.2, label=f"{start} to {end}")
+            axis.plot(tau * 1e12, fitted, color="black", linewidth=0.6, linestyle="--")
+        axis.set_title(f"{title}, transistors (colour) and model (dashed)", fontsize=9)
+        axis.set_xlabel("time after the pins cross (ps)")
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=8)
+    axes[0].set_ylabel("VCSEL current (mA)")
+    figure.tight_layout()
+    save_png(figure, path, description)
+    pyplot.close(figure)
+
+
+def plot_startup(pyplot, runs, path, description):
+    figure, axis = pyplot.subplots(figsize=(10, 3.4))
+    for (label, (time, current)), colour in zip(runs.items(), ("tab:blue", "tab:orange")):
+        axis.plot(time * 1e6, current * 1e3, color=colour, linewidth=1.0, label=label)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("VCSEL current (mA)")
+    axis.set_title("tt, top symbol held, vdd and vanode ramped over 100 ns, 2 us apart", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    save_png(figure, path, description)
+    pyplot.close(figure)
+
+
+def read_columns(path, names):
+    lines = need(path).read_text().splitlines()
+    if not lines or tuple(lines[0].split()) != names:
+        raise DatasheetError(f"{relative(path)}: header is not {' '.join(names)!r}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise DatasheetError(f"{relative(path)}: unparsable number ({error})") from error
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise DatasheetError(f"{relative(path)}: expected {len(names)} finite columns")
+    return data.T
+
+
+def plot_eyes(pyplot, eyes, path, description):
+    figure, axes = pyplot.subplots(1, len(eyes), figsize=(10, 4), sharey=True)
+    for axis, (corner, figures) in zip(axes, eyes.items()):
+        folded = figures["folded"]
+        phase = (np.arange(folded.shape[1]) - figures["margin"]) / eye.POINTS_PER_UI
+
+        # draw the traces as a density in a few shades, which stays small as a PNG where
+        # overlaid lines do not
+        counts, phase_edges, current_edges = np.histogram2d(
+            np.tile(phase, folded.shape[0]), folded.ravel() * 1e3,
+            bins=(len(phase) // 2, 240))
+        density = np.ma.masked_equal(np.ceil(np.log2(counts.T + 1)), 0)
+        axis.imshow(density, origin="lower", aspect="auto", cmap=pyplot.get_cmap("Blues", 8),
+                    vmin=0, vmax=8, interpolation="nearest",
+                    extent=(phase_edges[0], phase_edges[-1], current_edges[0], current_edges[-1]))
+        settled = [figures[f"l{level}_ma"] for level in range(4)]
+        for low, high in zip(settled, settled[1:]):
+            axis.axhline((low + high) / 2, color="tab:red", linestyle="--", linewidth=0.8)
+        axis.set_title(f"{corner}: eyes {figures['eye_lower_ui']:.3f}, {figures['eye_middle_ui']:.3f}, "
+                       f"{figures['eye_upper_ui']:.3f} UI", fontsize=9)
+        axis.set_xlabel("time after the latency (UI)")
+        axis.set_xlim(phase[0], phase[-1])
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("VCSEL current (mA)")
+    figure.suptitle("PRBS7 at 2.5 Gbaud, codes 1010, extracted out_core", fontsize=10)
+    figure.tight_layout()
+    save_png(figure, path, description)
+    pyplot.close(figure)
+
+
+# views
+
+@dataclasses.dataclass
+class View:
+    title: str
+    judged: bool
+    cells: dict
+
+
+def extracted_view(config):
+    values = read_values(EXTRACTED)
+    cells = {}
+    for row in config.rows:
+        cells[row.name] = {corner: pick(row, corner, values, EXTRACTED, EXTRACTED / "report.json")
+                           for corner in config.corners}
+    return View("Extracted", True, cells)
+
+
+def schematic_view(config, records):
+    cells = {}
+    typical = config.processes["tt"]
+    for row in config.rows:
+        cells[row.name] = {}
+        for corner in config.corners:
+            name = f"sch_{row.bench}_{typical}_mismatch" if row.samples else f"sch_{row.bench}_{corner}"
+            folder = WORK / name
+            if row.bench not in config.benches or name not in records:
+                cells[row.name][corner] = Cell(None, 0, "no run")
+                continue
+            values = read_values(folder)
+            cells[row.name][corner] = pick(row, corner, values, folder, WORK / "logs" / f"{name}.log")
+    return View("Schematic", False, cells)
+
+
+def check_view_netlists(records):
+    for name in records:
+        netlists = WORK / name / "netlists"
+        extracted = netlists / "out_core.spice"
+        if name.startswith("sch_"):
+            if extracted.exists() or not (netlists / "out_core.schematic.spice").is_file():
+                raise DatasheetError(f"{relative(netlists)}: out_core is not the schematic")
+        elif "extracted by Magic" not in need(extracted).read_text().splitlines()[0]:
+            raise DatasheetError(f"{relative(extracted)}: out_core is not the extraction")
+
+
+def check_views_consistent(config, status, view):
+    """Check that the sign-off's own status agrees with the extracted figures read here."""
+    for row in config.rows:
+        text = status[row.name]
+        if text.startswith("not measured"):
+            continue
+        verdict = text.split()[0]
+        judged = [view.cells[row.name][corner] for corner in row.corners
+                  if not row.samples or corner == config.processes["tt"]]
+        if any(cell.value is None for cell in judged):
+            continue
+        missed = any(not meets(row, cell.value) for cell in judged)
+        if verdict != ("missed" if missed else "met"):
+            raise DatasheetError(f"row {row.name}: table.md says {text!r}, values.csv says "
+                                 f"{'missed' if missed else 'met'}")
+
+
+# main
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m blue_ladder.datasheet")
+    parser.add_argument("--run", choices=("new", "reuse"), default="new",
+                        help="run the sign-offs, or read build/signoff as it stands")
+    parser.add_argument("--sims", choices=("new", "reuse"), default="new",
+                        help="run the schematic runs and the sweeps, or read build/datasheet")
+    parser.add_argument("--jobs", type=int, default=3, help="simulations at a time")
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    try:
+        return build(arguments)
+    except (DatasheetError, eye.EyeError) as error:
+        print(f"datasheet: FAILED: {error}", file=sys.stderr)
+        return 1
+
+
+def build(arguments):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    config = load_config(CONFIG)
+    core_config = load_config(CORE_CONFIG)
+    pending = read_pending()
+    commit, changed = git_state()
+    WORK.mkdir(parents=True, exist_ok=True)
+
+    # sign-off runs, copied out before the next run empties them
+    signoffs = {}
+    for name, source, target in ((CONFIG, SIGNOFF_DIR, EXTRACTED), (CORE_CONFIG, CORE_SIGNOFF_DIR, CORE)):
+        if arguments.run == "new":
+            signoffs[name] = signoff_run(name, source)
+        else:
+            progress(f"reusing {relative(source)}")
+            signoffs[name] = {"command": f"signoff run {name}", "reused": True}
+        copy_signoff(source, target, ["netlists/out_core.spice"])
+    if "extracted by Magic" not in need(EXTRACTED / "netlists" / "out_core.spice").read_text():
+        raise DatasheetError(f"{relative(SIGNOFF_DIR)}: the benches did not simulate the extraction")
+
+    # schematic runs and the level sweeps
+    if arguments.sims == "new":
+        records = run_jobs(sim_jobs(config, arguments.jobs), arguments.jobs)
+        RUNS_RECORD.write_text(json.dumps(records, indent=1) + "\n")
+    else:
+        progress(f"reusing the runs listed in {relative(RUNS_RECORD)}")
+        records = json.loads(need(RUNS_RECORD).read_text())
+    records = {record["name"]: record for record in records}
+    failed = [f"{name} exited {record['code']} (log build/datasheet/logs/{name}.log)"
+              for name, record in records.items() if record["code"] not in (0, 1)]
+    if failed:
+        raise DatasheetError("; ".join(failed))
+    check_view_netlists(records)
+
+    # figures of both views
+    status = read_table(EXTRACTED, config)
+    extracted = extracted_view(config)
+    check_views_consistent(config, status, extracted)
+    schematic = schematic_view(config, records)
+    views = [schematic, extracted]
+    missing = []
+    for view in views:
+        for row in config.rows:
+            if row.bench not in config.benches:
+                continue
+            for corner in row.corners:
+                if row.samples and corner != config.processes["tt"]:
+                    continue
+                cell = view.cells[row.name][corner]
+                if cell.value is None:
+                    missing.append(f"{view.title.lower()} {row.name} at {corner} ({cell.log})")
+
+    sweeps = {"bias_code": read_sweep(WORK / "sweep_bias_code", "bias_code", "mod_code"),
+              "mod_code": read_sweep(WORK / "sweep_mod_code", "mod_code", "bias_code")}
+
+    # eyes from the sign-off's waveforms
+    eyes = {}
+    for process in EYE_CORNERS:
+        corner = config.processes[process]
+        run = EXTRACTED / "spec" / "prbs" / corner
+        waveform = eye.read_waveform(need(run / "prbs.txt"))
+        figures = eye.measure(*waveform, config.corner_table[corner]["vdd"])
+        printed = read_printed(run / "post.log")
+        for name in (*eye.EYE_NAMES, "symbol_errors"):
+            if name not in printed or abs(printed[name] - figures[name]) > 1e-4:
+                raise DatasheetError(f"{relative(run / 'post.log')}: {name} is {printed.get(name)}, "
+                                     f"measured again {figures[name]}")
+        eyes[corner] = figures
+
+    # power from the prbs runs of both views
+    power = {"schematic": {}, "extracted": {}}
+    for corner in config.corners:
+        for view, run in (("schematic", WORK / f"sch_prbs_{corner}" / "spec" / "prbs" / corner),
+                          ("extracted", EXTRACTED / "spec" / "prbs" / corner)):
+            log = run / "post.log"
+            figures = read_printed(log) if log.is_file() else {}
+            for name in ("p18_mw", "i33_ma"):
+                if name not in figures:
+                    missing.append(f"{view} {name} at {corner} ({relative(log)})")
+            power[view][corner] = (figures, relative(log))
+
+    # provenance
+    state = f"commit {commit}"
+    if changed:
+        state += " with uncommitted changes to " + join_words(changed)
+    notes = {name: signoff_note(folder, commit, record)
+             for (name, record), folder in zip(signoffs.items(), (EXTRACTED, CORE))}
+    sim_commands = []
+    for name, record in records.items():
+        if not name.startswith("sch_"):
+            continue
+        command = record["command"]
+        if not name.endswith("_mismatch"):
+            for corner in config.corners:
+                command = command.replace(corner, "CORNER")
+        if command not in sim_commands:
+            sim_commands.append(command)
+    provenance = (
+        f"The figures come from {state}. The extracted columns come from {notes[CONFIG]} "
+        f"The schematic columns come from the commands below, "
+        f"with CORNER taken as each of {join_words(config.corners)}. The generator checks that each "
+        f"extracted run simulated Magic's extraction of out_core and each schematic run its "
+        f"schematic.\n\n"
+        + "\n".join(f"    {command}" for command in sim_commands)
+    )
+
+    description = f"Generated by make datasheet ({GENERATOR}) from {state}."
+    sweep_commands = [records[f"sweep_{swept}"]["command"] for swept in ("bias_code", "mod_code")]
+    plot_levels(pyplot, sweeps, LEVELS_PNG, description + " Runs: " + "; ".join(sweep_commands))
+    plot_eyes(pyplot, eyes, EYES_PNG, description + f" Run: signoff run {CONFIG}, spec/prbs/*/prbs.txt")
+
+    # model, step response and start-up from the extracted sign-off
+    tt = config.processes["tt"]
+    model_run = EXTRACTED / "spec" / "model" / tt
+    model_figures = read_printed(model_run / "command.log")
+    for name in ("eye_error_ui", "fit_rms_error_pct", "jitter_sigma_ps"):
+        if name not in model_figures:
+            raise DatasheetError(f"{relative(model_run / 'command.log')}: no {name} printed")
+    try:
+        fitted = model.read_fit(model_run / "model_fit.json")
+    except model.ModelError as error:
+        raise DatasheetError(str(error)) from error
+    transitions = read_columns(model_run / "runs" / "transitions" / "transitions.txt",
+                               ("time", "ivcsel", "va", "vb"))
+    plot_steps(pyplot, transitions, fitted, STEP_PNG,
+               description + f" Run: signoff run {CONFIG}, spec/model/{tt}/runs/transitions")
+    startups = {}
+    for order, label in ((0, "vdd first"), (1, "vanode first")):
+        folder = EXTRACTED / "spec" / "powerup" / f"{tt}_vanode_first_{order}"
+        startups[label] = read_columns(folder / "startup.txt", ("time", "ivcsel"))
+    plot_startup(pyplot, startups, STARTUP_PNG,
+                 description + f" Run: signoff run {CONFIG}, spec/powerup/{tt}_vanode_first_*")
+
+    noise_rows = sorted((row for row in config.rows if row.bench == "noise"), key=lambda row: row.figure)
+    power_row = next(row for row in config.rows if row.figure == "p18_mw")
+    conditions, reference = read_conditions(config)
+    sections = [
+        ("", section_overview(read_ports(), conditions, reference, read_diagram())),
+        ("Specification", section_rows(config, views, pending, provenance)),
+        ("Level currents against the codes", section_levels(sweeps, LEVELS_PNG, sweep_commands,
+                                                                config.processes["tt"])),
+        ("Eye diagrams", section_eyes(eyes, EYES_PNG, f"signoff run {CONFIG}")),
+        ("Model", section_model(model_figures, fitted, f"signoff run {CONFIG}")),
+        ("Step response", section_step(fitted, STEP_PNG, f"signoff run {CONFIG}")),
+        ("Output noise", section_noise(config, views, noise_rows)),
+        ("Power", section_power(config, power, power_row)),
+        ("Start-up", section_startup(config, read_values(EXTRACTED), STARTUP_PNG,
+                                     f"signoff run {CONFIG}")),
+        ("Layout", section_layout(read_draw_log(), read_core(core_config), LAYOUT_PNG,
+                                  notes[CORE_CONFIG])),
+        ("Open items", section_open(config, core_config, pending)),
+    ]
+    need(LAYOUT_PNG)
+
+    text = [f"<!-- Generated by make datasheet ({GENERATOR}) from {state}. Edit the generator, "
+            "not this file. -->", "", "# blue-ladder datasheet", ""]
+    for title, body in sections:
+        if title:
+            text += [f"## {title}", ""]
+        text.append(body)
+    DATASHEET.write_text("\n".join(text).rstrip() + "\n")
+    progress(f"wrote {relative(DATASHEET)}")
+
+    if missing:
+        raise DatasheetError("no value for " + "; ".join(missing))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
