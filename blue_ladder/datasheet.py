@@ -289,7 +289,8 @@ def sim_jobs(config, jobs):
     benches = sorted({row.bench for row in config.rows if row.bench in config.benches},
                      key=lambda bench: (bench != "prbs", bench))
     for bench in benches:
-        combinations = {tuple(sorted(row.at.items())) for row in config.rows if row.bench == bench}
+        combinations = {tuple((name, str(value)) for name, value in sorted(row.at.items()))
+                        for row in config.rows if row.bench == bench}
         width = min(jobs, len(combinations | {()}))
         corners = [corner for corner in config.corners
                    if any(corner in row.corners for row in config.rows if row.bench == bench)]
@@ -429,7 +430,8 @@ def worst(row, values):
 
 
 def at_folder(corner, at):
-    return "_".join([corner] + [f"{name}_{value}" for name, value in sorted(at.items())])
+    first = {name: value[0] if isinstance(value, list) else value for name, value in at.items()}
+    return "_".join([corner] + [f"{name}_{value}" for name, value in sorted(first.items())])
 
 
 @dataclasses.dataclass
@@ -716,29 +718,34 @@ def section_step(fit, picture, command):
 
 
 def section_startup(config, values, picture, command):
-    time_row = next(row for row in config.rows if row.figure == "powerup.startup_us")
-    stress_row = next(row for row in config.rows if row.figure == "powerup.v18_max_v")
+    time_row = next(row for row in config.rows if row.bench == "powerup" and row.figure == "startup_us")
+    stress_row = next(row for row in config.rows if row.bench == "powerup" and row.figure == "v18_max_v")
     lines = [
         f"![Start-up at tt in both supply orders]({picture.name})",
         "",
         "The powerup bench ramps vdd and vanode over 100 ns each, one 2 us after the other, with the "
         "inputs held at the top symbol. The start-up time runs from the later ramp until the VCSEL "
-        f"current stays within 5% of its settled level ({format_limit(time_row)} us). The stress "
+        f"current stays within 5% of its settled level ({format_limit(time_row)}). The stress "
         "figure is the highest voltage to ground on any terminal of a 1.8 V device during the run "
-        f"({format_limit(stress_row)} V). The figures are the extracted sign-off's (`{command}`).",
+        f"({format_limit(stress_row)}). The figures are the extracted sign-off's (`{command}`).",
         "",
-        "| Corner | Order | Start-up | Highest 1.8 V terminal |",
-        "|---|---|---|---|",
+        "| Corner | Order | Start-up | Highest 1.8 V terminal | Highest VCSEL current | Settled |",
+        "|---|---|---|---|---|---|",
     ]
     for corner in config.corners:
         for order, label in ((0, "vdd first"), (1, "vanode first")):
+            folder = EXTRACTED / "spec" / "powerup" / f"{corner}_vanode_first_{order}"
+            _, current = read_columns(folder / "startup.txt", ("time", "ivcsel"))
             cells = []
             for row in (time_row, stress_row):
                 found = [item.value for item in values.get(row.name, [])
                          if item.where == f"{corner} vanode_first={order}"]
                 cells.append(f"{format_number(found[0])} {row.unit}" if found else "no value")
+            cells += [f"{current.max() * 1e3:.1f} mA", f"{current[-1] * 1e3:.2f} mA"]
             lines.append(f"| {corner} | {label} | " + " | ".join(cells) + " |")
-    lines.append("")
+    lines += ["", "With vdd first, vg_bias charges to vdd while vanode is off, and the VCSEL current "
+              "overshoots its settled level once vanode comes up, until vg_bias discharges through "
+              "its filter. No row bounds that peak.", ""]
     return "\n".join(lines)
 
 
@@ -799,7 +806,9 @@ def section_open(config, core_config, pending):
             lines.append(f"| {row.about} ({parts[0]}) | {figure} | {why} |")
         else:
             others.append((key, reason))
-    lines += ["", "These parts are not built or not checked yet.", "", "| Item | State |", "|---|---|"]
+    lines += ["", "These items are open beside the rows: the misses at the crossings of the specified "
+              "ranges, which `make crossings` runs outside CI, and what was found in the sign-off tool.",
+              "", "| Item | State |", "|---|---|"]
     lines += [f"| {key} | {reason} |" for key, reason in others]
     lines.append("")
     return "\n".join(lines)

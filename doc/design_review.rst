@@ -181,3 +181,25 @@ project's own configuration adds to the locked ones.
        the other end of 1.62 to 1.98 V and vanode by 5%.
      - ``make datasheet`` (schematic column from ``signoff sim --schematic``); the model bench
        moves vdd from 1.8 to 1.71 V at tt and vanode from 3.3 to 3.135 V
+   * - The superposed settled responses put an edge that ends a one-symbol run 15 to 20 ps later
+       than the transistors do, so the model's lower eye read 0.05 UI wider.
+     - high
+     - The transitions run adds a one-symbol pulse to each level from each settled level, and the
+       model shifts such edges by the fitted amount (note "Model eyes against the transistors").
+     - locked row model_agreement (model bench at tt)
+   * - drive_b and the delay nodes of drive_inv rise to 2.10 V at ff_1v98_85C during start-up and
+       to 2.05 V at each turn-on, above the 1.98 V rating.
+     - medium
+     - None yet: the row stays open (note "Drive nodes above vdd at ff").
+     - project row powerup_stress (open at ff_1v98_85C)
+   * - At the crossings of 1.62 V and 85 C, and of 1.98 V and 0 C, with the passives against the
+       transistors, the cascode source, the capacitance on out, the slice spread and the turn-on
+       balance miss their rows.
+     - medium
+     - Listed, not mended (note "Misses at the crossings"); no block stops working there.
+     - ``make crossings`` (doc/crossings.md), listed in signoff/pending
+   * - With vdd up first, the VCSEL current peaks at 26 to 28.5 mA for about 1 us when vanode
+       comes up, since vg_bias sits near vdd until the cascodes have their gate.
+     - medium
+     - None yet; no row bounds it (note "VCSEL current overshoot at start-up").
+     - powerup bench (the datasheet's start-up table)
