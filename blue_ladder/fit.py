@@ -24,6 +24,8 @@ SETTLE_WINDOW = 0.45e-9
 TAIL_WEIGHT = 0.3
 SHIFT_LIMIT = UI / 2
 FIT_EVALUATIONS = 300
+LEVEL_NAMES = tuple(f"l{level}_ma" for level in range(LEVELS))
+NOISE_NAMES = tuple(f"irms_l{level}_ua" for level in range(LEVELS))
 
 
 def transition_plan():
@@ -230,13 +232,9 @@ def moved_supply(value, low, high):
     return min(max(moved, low), high)
 
 
-def level_list(figures, names, unit):
+def level_list(figures, names, source):
     """Return the values of names from a bench's printed figures, failing on any missing."""
     missing = [name for name in names if name not in figures]
     if missing:
-        raise ModelError(f"no {', '.join(missing)} printed ({unit})")
+        raise ModelError(f"no {', '.join(missing)} printed ({source})")
     return [figures[name] for name in names]
-
-
-LEVEL_NAMES = tuple(f"l{level}_ma" for level in range(LEVELS))
-NOISE_NAMES = tuple(f"irms_l{level}_ua" for level in range(LEVELS))

@@ -182,7 +182,7 @@ def simulate(settings):
     return runs, vdd, vanode, moved_vdd - vdd, moved_vanode - vanode
 
 
-def build_fit(settings, runs, vdd, vanode, dvdd, dvanode):
+def build_fit(runs, vdd, vanode, dvdd, dvanode):
     """Return the fit file's contents from the transistor runs."""
     levels = {name: fit.level_list(printed_figures(runs[name]), fit.LEVEL_NAMES,
                                    f"see {runs[name] / 'run.log'}")
@@ -221,7 +221,7 @@ def main():
     try:
         settings = environment()
         runs, vdd, vanode, dvdd, dvanode = simulate(settings)
-        fitted = build_fit(settings, runs, vdd, vanode, dvdd, dvanode)
+        fitted = build_fit(runs, vdd, vanode, dvdd, dvanode)
         path = pathlib.Path(settings["SIGNOFF_DIR"]) / "model_fit.json"
         model.write_fit(path, fitted)
         progress(f"wrote {path}")
