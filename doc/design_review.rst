@@ -190,7 +190,9 @@ project's own configuration adds to the locked ones.
    * - drive_b and the delay nodes of drive_inv rise to 2.10 V at ff_1v98_85C during start-up and
        to 2.05 V at each turn-on, above the 1.98 V rating.
      - medium
-     - None yet: the row stays open (note "Drive nodes above vdd at ff").
+     - Three recorded attempts on the drive (stronger pfets, MOS capacitors) brought the peak
+       to 2.047 V at best; the row is open, out of reach as written at ff, where vdd is the
+       limit itself (note "Drive nodes above vdd at ff").
      - project row powerup_stress (open at ff_1v98_85C)
    * - At the crossings of 1.62 V and 85 C, and of 1.98 V and 0 C, with the passives against the
        transistors, the cascode source, the capacitance on out, the slice spread and the turn-on

@@ -8,6 +8,16 @@ The peak is on drive_b of the X drive inverter, and nw1, nor_mid and drive_s of 
 
 It is not a start-up effect alone. A copy of the slice_edges deck at ff with drive_b saved (not kept) showed 2.048 V on drive_b and 2.053 V on nw1 at each turn-on. The stress_1v8 row of the prbs bench reads only the drains under the cascodes, so it does not see these nodes. At ff vdd itself is 1.98 V, and about 40 nodes that follow it read up to 1.1 mV above it in the same runs, so the row has no margin at ff even without the kicks.
 
+## Recorded attempts
+
+Each figure is v18_max_v of `signoff sim signoff/blue_ladder.toml powerup --corner ff_1v98_85C --at vanode_first=0` on the extracted core, in scratch copies of drive_inv that are not kept. The same run of the design as it stands gives 2.0972 V on drive_b of X, and 52 nodes above 1.98 V: the drive_b, nw1, nor_mid and drive_s nodes of the three drive inverters (1.998 to 2.097 V), the dcBB nodes of bias_dac's bias legs (up to 1.995 V), and about 40 nodes that follow vdd by up to 1.1 mV.
+
+1. The NAND's two pfets from 6 to 12 um: 2.0534 V, now on nw1, with drive_b at 2.0524 V. 52 nodes still above 1.98 V.
+2. As 1, with the delay-line pfets from 2 to 4 um and the NOR's pfets from 8 to 16 um: 2.0541 V on nw1. The larger pfets add as much gate-drain coupling as they take out.
+3. As 1, with MOS capacitors of about 9 fF on nw1 and 17 fF on drive_b: 2.0468 V on drive_b, 2.0305 V on nw1. 52 nodes still above 1.98 V.
+
+None is adopted: none meets the row, and each moves the drive's timing, which the follower drive balances at every corner.
+
 ## Status
 
-No fix has been tried. The row stays open in signoff/pending with 2.098 V at ff_1v98_85C. A fix would hold drive_b and the delay nodes lower with stronger pull-ups or a little capacitance to vss on drive_b, and must be checked against the turn-on timing, which the follower drive balances at every corner.
+The row is out of reach at ff_1v98_85C as it is written. vdd is 1.98 V there, the limit itself, so any node that a switching edge lifts above its rail fails it, and the bias legs and about 40 other nodes rise 1 to 15 mV above vdd in every run. The kicks last tens of picoseconds. The row stays open in signoff/pending with 2.098 V, and is met at tt and ss (1.890 and 1.734 V).
