@@ -20,7 +20,7 @@ import tomllib
 
 import numpy as np
 
-from blue_ladder import eye, model
+from blue_ladder import eye, model, model_bench
 from blue_ladder import fit as model_fit
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -1021,16 +1021,10 @@ def plot_startup(pyplot, runs, path, description):
 
 
 def read_columns(path, names):
-    lines = need(path).read_text().splitlines()
-    if not lines or tuple(lines[0].split()) != names:
-        raise DatasheetError(f"{relative(path)}: header is not {' '.join(names)!r}")
     try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise DatasheetError(f"{relative(path)}: unparsable number ({error})") from error
-    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise DatasheetError(f"{relative(path)}: expected {len(names)} finite columns")
-    return data.T
+        return model_bench.read_columns(need(path), names)
+    except model.ModelError as error:
+        raise DatasheetError(str(error)) from error
 
 
 def plot_eyes(pyplot, eyes, path, description):

@@ -132,7 +132,7 @@ def measure_current(time, current, sent=None, ui=UI, t0=T0, points_per_ui=POINTS
     # correlate with the sent level sequence
     ideal = np.repeat(sent.astype(float), points_per_ui)
     shift, coefficient = find_latency(samples, ideal, first_symbol * points_per_ui,
-                                      stop_symbol * points_per_ui, MAX_LATENCY_UI * points_per_ui)
+                                      stop_symbol * points_per_ui, max_shift)
     progress(f"latency {shift * step * 1e12:.0f} ps, correlation {coefficient:.3f}")
     if coefficient < MIN_CORRELATION:
         raise EyeError(f"waveform does not follow the {pattern} level sequence: best correlation "
