@@ -25,25 +25,25 @@ C {devices/lab_pin.sym} 230 0 0 0 {name=l6 lab=b}
 C {devices/lab_pin.sym} 270 30 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 270 0 0 0 {name=l8 lab=vss}
 T {OR side, input b, matches M1} 290 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M3 L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M3 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l9 lab=outp}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l10 lab=bn}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l11 lab=mid1}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l12 lab=vss}
-T {NOR stack, bn on top, 1.5 times M1 for equal edges} 540 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 0 0 0 {name=M5 L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {NOR stack, bn on top, as wide as M1, so that both stacks switch against one leg at zero input} 540 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 0 0 0 {name=M5 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 770 -30 0 0 {name=l13 lab=mid1}
 C {devices/lab_pin.sym} 730 0 0 0 {name=l14 lab=an}
 C {devices/lab_pin.sym} 770 30 0 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 770 0 0 0 {name=l16 lab=vss}
 T {NOR stack, an below, matches M3} 790 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M6 L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M6 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l17 lab=outp}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l18 lab=an}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l19 lab=mid2}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l20 lab=vss}
 T {second stack in the other order, so a and b each switch a top device} 1040 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M7 L=0.15 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M7 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l21 lab=mid2}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l22 lab=bn}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l23 lab=tail}
