@@ -1,8 +1,8 @@
 """blue-ladder datasheet generator."""
 
 import argparse
+import collections
 import csv
-import dataclasses
 import fnmatch
 import functools
 import hashlib
@@ -20,7 +20,7 @@ import tomllib
 
 import numpy as np
 
-from blue_ladder import eye, model, model_bench
+from blue_ladder import eye, model, readers
 from blue_ladder import fit as model_fit
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -42,21 +42,24 @@ LEVELS_PNG = ROOT / "doc" / "datasheet_levels.png"
 EYES_PNG = ROOT / "doc" / "datasheet_eyes.png"
 STEP_PNG = ROOT / "doc" / "datasheet_step.png"
 STARTUP_PNG = ROOT / "doc" / "datasheet_startup.png"
+DISABLE_PNG = ROOT / "doc" / "datasheet_disable.png"
 LAYOUT_PNG = ROOT / "doc" / "out_core_layout.png"
 GENERATED = ("doc/datasheet.md", "doc/datasheet_levels.png", "doc/datasheet_eyes.png",
-             "doc/datasheet_step.png", "doc/datasheet_startup.png")
-STEP_PAIRS = ((0, 1), (0, 2), (0, 3), (1, 0), (2, 0), (3, 0))
+             "doc/datasheet_step.png", "doc/datasheet_startup.png", "doc/datasheet_disable.png")
 GENERATOR = "blue_ladder/datasheet.py"
-
+STEP_PAIRS = ((0, 1), (0, 2), (0, 3), (1, 0), (2, 0), (3, 0))
+SUPPLY_ORDERS = ((0, "vdd first"), (1, "vanode first"))
 SWEEP_CODES = range(16)
 SWEEP_HOLD = 10
 EYE_CORNERS = ("tt", "ss")
+PROCESSES = ("tt", "ss", "ff")
 PNG_LIMIT = 60_000
 
 # nominal code laws, drawn beside the sweep
 BIAS_MA = (6.0, 0.4)
 STEP_MA = (1.0, 0.1)
 
+# Add a port of the top-level subcircuit here, or the generator stops on the pin table.
 PORTS = {
     "ina_p": ("input", "1.8 V", "data input A (MSB), true side, MCML from 50 ohm"),
     "ina_n": ("input", "1.8 V", "data input A (MSB), complement"),
@@ -65,12 +68,25 @@ PORTS = {
     "bias_0 to bias_3": ("input", "1.8 V", "static bias code, bias_3 the MSB"),
     "mod_0 to mod_3": ("input", "1.8 V", "static modulation code, mod_3 the MSB"),
     "iref": ("input", "1.8 V", "reference current into the macro"),
+    "tx_disable": ("input", "1.8 V", "transmit disable, CMOS, high turns the VCSEL current off, "
+                   "and a weak on-chip pull-up disables an open pin"),
     "out": ("output", "3.3 V", "VCSEL cathode through the pad and bond wire, sinks the VCSEL current"),
     "vanode": ("supply", "3.3 V", "VCSEL anode rail, which also feeds the cascode bias"),
     "vdd": ("supply", "1.8 V", "core supply"),
     "vss": ("ground", "0 V", "core ground"),
     "vssm": ("ground", "0 V", "modulation return of the output slices, taken to ground apart from vss"),
 }
+
+# ports that the pin table leaves out while the top level does not have them
+OPTIONAL_PORTS = {"tx_disable"}
+
+Row = collections.namedtuple("Row", "name bench figure about unit minimum maximum corners at samples stretch "
+                               "project")
+Config = collections.namedtuple("Config", "rows corners processes corner_table benches")
+Job = collections.namedtuple("Job", "name command width")
+Value = collections.namedtuple("Value", "where value")
+Cell = collections.namedtuple("Cell", "value count log")
+View = collections.namedtuple("View", "title judged cells")
 
 
 class DatasheetError(Exception):
@@ -101,60 +117,50 @@ def need(path):
     return path
 
 
+def read_printed(path):
+    try:
+        return readers.read_printed(need(path), strict=True)
+    except readers.ReadError as error:
+        raise DatasheetError(f"{relative(error.path)}: {error.message}") from error
+
+
+def table(header, rows):
+    return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)] \
+        + ["| " + " | ".join(cells) + " |" for cells in rows]
+
+
+def labels(config):
+    return [process for process in PROCESSES if process in config.processes]
+
+
 # configuration
 
-@dataclasses.dataclass
-class Row:
-    name: str
-    bench: str
-    figure: str
-    about: str
-    unit: str
-    minimum: float | None
-    maximum: float | None
-    corners: list
-    at: dict
-    samples: int
-    stretch: bool
-    project: bool
-
-
-@dataclasses.dataclass
-class Config:
-    rows: list
-    corners: list
-    processes: dict
-    corner_table: dict
-    benches: dict
-
-
 def load_config(name):
-    path = need(ROOT / name)
-    own = tomllib.loads(path.read_text())
-    layers = []
-    if "include" in own:
-        layers.append((tomllib.loads(need(ROOT / own["include"]).read_text()), False))
+    own = tomllib.loads(need(ROOT / name).read_text())
+    layers = [(tomllib.loads(need(ROOT / own["include"]).read_text()), False)] if "include" in own else []
     layers.append((own, "include" in own))
 
-    corners, benches, rows = [], {}, []
+    corners = [corner for data, _ in layers for corner in data.get("corner", [])]
+    names = [corner["name"] for corner in corners]
+    benches, rows = {}, []
     for data, project in layers:
-        corners += data.get("corner", [])
-        for bench in data.get("bench", []):
-            benches[bench["name"]] = bench
+        benches.update((bench["name"], bench) for bench in data.get("bench", []))
         for spec in data.get("spec", []):
             bench, _, figure = spec["figure"].partition(".")
             rows.append(Row(spec["name"], bench, figure, spec.get("about", spec["name"]),
                             spec.get("unit", ""), spec.get("min"), spec.get("max"),
-                            spec.get("corners", []), spec.get("at", {}), spec.get("samples", 0),
+                            spec.get("corners") or names, spec.get("at", {}), spec.get("samples", 0),
                             spec.get("stretch", False), project))
-    names = [corner["name"] for corner in corners]
     for row in rows:
-        row.corners = row.corners or names
         unknown = set(row.corners) - set(names)
         if unknown:
             raise DatasheetError(f"{name}: row {row.name} names unknown corners {sorted(unknown)}")
     processes = {corner["process"]: corner["name"] for corner in corners}
     return Config(rows, names, processes, {corner["name"]: corner for corner in corners}, benches)
+
+
+def bench_rows(config, bench):
+    return [row for row in config.rows if row.bench == bench]
 
 
 def read_pending():
@@ -179,10 +185,7 @@ def pending_for(pending, config_name, row_name):
 
 
 def short_reason(reason):
-    if ";" in reason:
-        text = reason.split(";", 1)[1]
-    else:
-        text = reason.split(":", 1)[0]
+    text = reason.split(";", 1)[1] if ";" in reason else reason.split(":", 1)[0]
     return re.sub(r"\s*\(note [^)]*\)\s*$", "", text).strip()
 
 
@@ -196,12 +199,9 @@ def git_state():
         return result.stdout
 
     commit = git("rev-parse", "--short=7", "HEAD").strip()
-    changed = []
-    for line in git("status", "--porcelain", "--untracked-files=all").splitlines():
-        path = line[3:].split(" -> ")[-1]
-        if path not in GENERATED:
-            changed.append(path)
-    return commit, changed
+    changed = [line[3:].split(" -> ")[-1]
+               for line in git("status", "--porcelain", "--untracked-files=all").splitlines()]
+    return commit, [path for path in changed if path not in GENERATED]
 
 
 def run_logged(command, log_path):
@@ -220,37 +220,49 @@ def signoff_run(config_name, folder):
     progress(f"running {' '.join(command)}")
     log = WORK / "logs" / f"signoff_{pathlib.Path(config_name).stem}.log"
     code, seconds = run_logged(command, log)
-    report = folder / "report.json"
-    if code not in (0, 1) or not report.is_file():
+    if code not in (0, 1) or not (folder / "report.json").is_file():
         raise DatasheetError(f"{' '.join(command)} exited {code} without a report (log {relative(log)})")
     progress(f"{' '.join(command)} done in {seconds:.0f} s")
     return {"command": " ".join(command), "seconds": round(seconds), "code": code, "reused": False}
 
 
 def copy_signoff(source, target, extra):
-    for name in ("report.json", "spec/table.md", "spec/values.csv", *extra):
+    names = ("report.json", "spec/table.md", "spec/values.csv", *extra)
+    for name in names:
         need(source / name)
     if target.exists():
         shutil.rmtree(target)
-    for name in ("report.json", "spec/table.md", "spec/values.csv", *extra):
-        (target / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(source / name, target / name)
 
     # keep each run's log, the waveforms and the model's fit, which the next run would delete
-    kept = [*(source / "spec").glob("*/*/*"), *(source / "spec").glob("model/*/runs/transitions/*.txt")]
-    for path in kept:
-        if path.suffix in (".log", ".txt", ".cmd", ".json"):
-            copy = target / path.relative_to(source)
-            copy.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(path, copy)
+    kept = [path for path in [*(source / "spec").glob("*/*/*"),
+                              *(source / "spec").glob("model/*/runs/transitions/*.txt")]
+            if path.suffix in (".log", ".txt", ".cmd", ".json")]
+    for path in [source / name for name in names] + kept:
+        copy = target / path.relative_to(source)
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(path, copy)
     progress(f"copied {relative(source)} to {relative(target)}")
+
+
+def take_signoffs(run):
+    """Run or reuse both sign-offs and copy them out before the next run empties them."""
+    signoffs = {}
+    for name, source, target in ((CONFIG, SIGNOFF_DIR, EXTRACTED), (CORE_CONFIG, CORE_SIGNOFF_DIR, CORE)):
+        if run == "new":
+            signoffs[name] = signoff_run(name, source)
+        else:
+            progress(f"reusing {relative(source)}")
+            signoffs[name] = {"command": f"signoff run {name}", "reused": True}
+        copy_signoff(source, target, ["netlists/out_core.spice"])
+    if "extracted by Magic" not in need(EXTRACTED / "netlists" / "out_core.spice").read_text():
+        raise DatasheetError(f"{relative(SIGNOFF_DIR)}: the benches did not simulate the extraction")
+    return signoffs
 
 
 def stale_inputs(report_path):
     """Return the recorded inputs of a sign-off whose content differs from the tree now."""
-    inputs = json.loads(report_path.read_text()).get("inputs", {})
     stale = []
-    for name, digest in inputs.items():
+    for name, digest in json.loads(report_path.read_text()).get("inputs", {}).items():
         path = (ROOT / name).resolve()
         if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
             stale.append(relative(path))
@@ -273,45 +285,30 @@ def signoff_note(folder, commit, record):
     return text
 
 
-@dataclasses.dataclass
-class Job:
-    name: str
-    command: list
-    width: int
-
-
 def sim_jobs(config, jobs):
-    base = ["signoff", "sim", CONFIG]
     typical = config.processes["tt"]
-    listed = []
+
+    def job(name, width, *arguments):
+        return Job(name, ["signoff", "sim", CONFIG, *arguments, "-j", str(width), "--out",
+                          f"build/datasheet/{name}"], width)
 
     # longest first: the PRBS transients, then the runs with many points
-    benches = sorted({row.bench for row in config.rows if row.bench in config.benches},
-                     key=lambda bench: (bench != "prbs", bench))
-    for bench in benches:
-        combinations = {tuple((name, str(value)) for name, value in sorted(row.at.items()))
-                        for row in config.rows if row.bench == bench}
+    listed = []
+    for bench in sorted({row.bench for row in config.rows if row.bench in config.benches},
+                        key=lambda bench: (bench != "prbs", bench)):
+        rows = bench_rows(config, bench)
+        combinations = {tuple((name, str(value)) for name, value in sorted(row.at.items())) for row in rows}
         width = min(jobs, len(combinations | {()}))
-        corners = [corner for corner in config.corners
-                   if any(corner in row.corners for row in config.rows if row.bench == bench)]
-        for corner in corners:
-            name = f"sch_{bench}_{corner}"
-            listed.append(Job(name, base + [bench, "--corner", corner, "--schematic", "--samples", "0",
-                                            "-j", str(width), "--out", f"build/datasheet/{name}"], width))
+        for corner in [corner for corner in config.corners if any(corner in row.corners for row in rows)]:
+            listed.append(job(f"sch_{bench}_{corner}", width, bench, "--corner", corner, "--schematic",
+                              "--samples", "0"))
 
-    wide = []
-    for row in config.rows:
-        if row.samples:
-            name = f"sch_{row.bench}_{typical}_mismatch"
-            wide.append(Job(name, base + [row.bench, "--corner", typical, "--schematic", "--samples",
-                                          str(row.samples), "-j", str(jobs), "--out",
-                                          f"build/datasheet/{name}"], jobs))
+    wide = [job(f"sch_{row.bench}_{typical}_mismatch", jobs, row.bench, "--corner", typical,
+                "--schematic", "--samples", str(row.samples)) for row in config.rows if row.samples]
     codes = ",".join(str(code) for code in SWEEP_CODES)
     for swept, held in (("bias_code", "mod_code"), ("mod_code", "bias_code")):
-        name = f"sweep_{swept}"
-        wide.append(Job(name, base + ["levels", "--corner", typical, "--at", f"{swept}={codes}",
-                                      "--at", f"{held}={SWEEP_HOLD}", "--samples", "0", "-j",
-                                      str(jobs), "--out", f"build/datasheet/{name}"], jobs))
+        wide.append(job(f"sweep_{swept}", jobs, "levels", "--corner", typical, "--at", f"{swept}={codes}",
+                        "--at", f"{held}={SWEEP_HOLD}", "--samples", "0"))
     prbs = [job for job in listed if job.name.startswith("sch_prbs_")]
     return prbs + wide + [job for job in listed if job not in prbs]
 
@@ -327,8 +324,7 @@ def run_jobs(listed, jobs):
         code, seconds = run_logged(job.command, WORK / "logs" / f"{job.name}.log")
         with lock:
             free[0] += job.width
-            records[job.name] = {"command": " ".join(job.command), "code": code,
-                                 "seconds": round(seconds)}
+            records[job.name] = {"command": " ".join(job.command), "code": code, "seconds": round(seconds)}
             progress(f"{job.name} exited {code} after {seconds:.0f} s ({len(records)} of {len(listed)})")
             lock.notify_all()
 
@@ -342,21 +338,39 @@ def run_jobs(listed, jobs):
             waiting.remove(job)
             free[0] -= job.width
             progress(f"start {job.name}: {' '.join(job.command)}")
-            thread = threading.Thread(target=work, args=(job,))
-            thread.start()
-            threads.append(thread)
+            threads.append(threading.Thread(target=work, args=(job,)))
+            threads[-1].start()
     for thread in threads:
         thread.join()
     return [records[job.name] | {"name": job.name} for job in listed]
 
 
+def take_sims(arguments, config):
+    """Run or reuse the schematic runs and the sweeps, and check what each simulated."""
+    if arguments.sims == "new":
+        records = run_jobs(sim_jobs(config, arguments.jobs), arguments.jobs)
+        RUNS_RECORD.write_text(json.dumps(records, indent=1) + "\n")
+    else:
+        progress(f"reusing the runs listed in {relative(RUNS_RECORD)}")
+        records = json.loads(need(RUNS_RECORD).read_text())
+    records = {record["name"]: record for record in records}
+    failed = [f"{name} exited {record['code']} (log build/datasheet/logs/{name}.log)"
+              for name, record in records.items() if record["code"] not in (0, 1)]
+    if failed:
+        raise DatasheetError("; ".join(failed))
+
+    for name in records:
+        netlists = WORK / name / "netlists"
+        extracted = netlists / "out_core.spice"
+        if name.startswith("sch_"):
+            if extracted.exists() or not (netlists / "out_core.schematic.spice").is_file():
+                raise DatasheetError(f"{relative(netlists)}: out_core is not the schematic")
+        elif "extracted by Magic" not in need(extracted).read_text().splitlines()[0]:
+            raise DatasheetError(f"{relative(extracted)}: out_core is not the extraction")
+    return records
+
+
 # tables
-
-@dataclasses.dataclass
-class Value:
-    where: str
-    value: float
-
 
 @functools.cache
 def read_values(folder):
@@ -386,11 +400,10 @@ def parse_limit(text, where):
         match = re.fullmatch(r"\s*at (least|most) (\S+)\s*", part)
         if not match:
             raise DatasheetError(f"{where}: limit {text!r} not understood")
-        number = float(match.group(2))
         if match.group(1) == "least":
-            minimum = number
+            minimum = float(match.group(2))
         else:
-            maximum = number
+            maximum = float(match.group(2))
     return minimum, maximum
 
 
@@ -405,20 +418,20 @@ def read_table(folder, config):
         raise DatasheetError(f"{relative(path)}: {len(body)} rows against {len(config.rows)} in {CONFIG}")
     status = {}
     for number, (line, row) in enumerate(zip(body, config.rows), 3):
+        where = f"{relative(path)}:{number}"
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 8:
-            raise DatasheetError(f"{relative(path)}:{number}: expected 8 cells, found {len(cells)}")
+            raise DatasheetError(f"{where}: expected 8 cells, found {len(cells)}")
         if cells[0] != row.about:
-            raise DatasheetError(f"{relative(path)}:{number}: row {cells[0]!r} is not {row.name}")
-        if parse_limit(cells[1], f"{relative(path)}:{number}") != (row.minimum, row.maximum):
-            raise DatasheetError(f"{relative(path)}:{number}: limit {cells[1]!r} differs from {row.name}")
+            raise DatasheetError(f"{where}: row {cells[0]!r} is not {row.name}")
+        if parse_limit(cells[1], where) != (row.minimum, row.maximum):
+            raise DatasheetError(f"{where}: limit {cells[1]!r} differs from {row.name}")
         status[row.name] = cells[7]
     return status
 
 
 def meets(row, value):
-    return ((row.minimum is None or value >= row.minimum)
-            and (row.maximum is None or value <= row.maximum))
+    return (row.minimum is None or value >= row.minimum) and (row.maximum is None or value <= row.maximum)
 
 
 def worst(row, values):
@@ -434,11 +447,9 @@ def at_folder(corner, at):
     return "_".join([corner] + [f"{name}_{value}" for name, value in sorted(first.items())])
 
 
-@dataclasses.dataclass
-class Cell:
-    value: float | None
-    count: int
-    log: str
+def run_folder(bench, corner, at=None):
+    """Return the extracted sign-off's run folder of a bench at a corner, as signoff names it."""
+    return EXTRACTED / "spec" / bench / at_folder(corner, at or {})
 
 
 def pick(row, corner, values, folder, job_log):
@@ -451,12 +462,14 @@ def pick(row, corner, values, folder, job_log):
     return Cell(None, 0, relative(log if log.is_file() else job_log))
 
 
+def judged(config, row, corner):
+    return corner in row.corners and (not row.samples or corner == config.processes["tt"])
+
+
 def format_number(value):
     if value == 0:
         return "0"
-    if abs(value) >= 100:
-        return f"{value:.1f}"
-    return f"{value:.4g}"
+    return f"{value:.1f}" if abs(value) >= 100 else f"{value:.4g}"
 
 
 def format_limit(row):
@@ -468,367 +481,67 @@ def format_limit(row):
     return f"at most {format_number(row.maximum)}{unit}"
 
 
-# sections
+# views
 
-def section_overview(ports, conditions, reference_ua, diagram):
-    lines = [
-        "blue-ladder is a PAM-4 driver macro on SKY130 for an 850 nm VCSEL in the transmit lane of a "
-        "short-reach multimode optical link. It sends 2.5 Gbaud (5 Gb/s) from two MCML data inputs, A "
-        "as the most significant bit and B as the least. The two bits are Gray-coded onto three "
-        "thermometer bits, and each bit switches one common-source output slice, so that the VCSEL "
-        "current rises by one modulation step for each level above the lowest. Two static 4-bit codes "
-        "set the bias current (6 mA plus 0.4 mA a code step) and the modulation step (1.0 mA plus "
-        "0.1 mA a code step) from a reference current.",
-        "",
-        "## Pins",
-        "",
-        "| Port | Direction | Domain | Function |",
-        "|---|---|---|---|",
-    ]
-    lines += [f"| {name} | {direction} | {domain} | {function} |"
-              for name, (direction, domain, function) in ports.items()]
-    lines += [
-        "",
-        "## Operating conditions",
-        "",
-        "| Quantity | Minimum | Typical | Maximum |",
-        "|---|---|---|---|",
-    ]
-    for label, (low, typical, high), unit in conditions:
-        lines.append(f"| {label} | {low:g} {unit} | {typical:g} {unit} | {high:g} {unit} |")
-    lines.append(f"| Reference current into iref | | {reference_ua:g} uA | |")
-    supply, anode = conditions[0][1], conditions[1][1]
-    lines += [
-        "",
-        f"The anode rail is {anode[1]:g} V within {100 * (anode[2] / anode[1] - 1):.0f}% and follows the "
-        f"supply corner, so that {supply[0]:g} V is taken with {anode[0]:g} V and {supply[2]:g} V with "
-        f"{anode[2]:g} V.",
-        "",
-        "## Block diagram",
-        "",
-        "```",
-        diagram,
-        "```",
-        "",
-    ]
-    return "\n".join(lines)
+def read_views(config, records):
+    """Return the schematic and extracted views, checked against the sign-off's own status."""
+    status = read_table(EXTRACTED, config)
+    values = read_values(EXTRACTED)
+    extracted = View("Extracted", True, {
+        row.name: {corner: pick(row, corner, values, EXTRACTED, EXTRACTED / "report.json")
+                   for corner in config.corners} for row in config.rows})
 
-
-def section_rows(config, views, pending, provenance):
-    labels = [process for process in ("tt", "ss", "ff") if process in config.processes]
-    header = ["Row", "Limit"] + [f"Schematic {label}" for label in labels] \
-        + [f"Extracted {label}" for label in labels] + ["Status"]
-    lines = [
-        "Each row is held at all three corners unless it names fewer, with codes 1010 (10 mA bias, "
-        "2.0 mA a step) unless its text gives others. The schematic columns simulate every cell from "
-        "its schematic. "
-        "The extracted columns simulate out_core from its layout (capacitance only) and every other "
-        "cell from its schematic. Each figure is marked met or missed against the limit. A dash marks "
-        "a corner at which the row is not specified, and the mismatch row gives the worst of its "
-        "samples at typical.",
-        "",
-        "| " + " | ".join(header) + " |",
-        "|" + "---|" * len(header),
-    ]
     for row in config.rows:
-        text = row.about + (" (project row)" if row.project else "")
-        text += " (stretch)" if row.stretch else ""
-        cells = [text, format_limit(row)]
-        measured, missed = False, False
-        for view in views:
-            for label in labels:
-                corner = config.processes[label]
-                if corner not in row.corners or (row.samples and label != "tt"):
-                    cells.append("—")
-                    continue
-                cell = view.cells[row.name][corner]
-                if row.bench not in config.benches:
-                    cells.append("not measured")
-                elif cell.value is None:
-                    cells.append(f"no value ({cell.log})")
-                else:
-                    mark = "met" if meets(row, cell.value) else "missed"
-                    samples = f", worst of {cell.count}" if row.samples else ""
-                    cells.append(f"{format_number(cell.value)} {mark}{samples}")
-                    if view.judged:
-                        measured = True
-                        missed |= mark == "missed"
-        reason = pending_for(pending, "blue_ladder", row.name)
-        if row.bench not in config.benches:
-            status = f"open: {short_reason(reason)}" if reason else "not measured, no bench yet"
-        elif reason:
-            status = f"{'missed, ' if missed else ''}open: {short_reason(reason)}"
-        elif not measured:
-            status = "no value"
-        else:
-            status = "missed" if missed else "met"
-        if row.stretch:
-            status = f"stretch, {status}"
-        cells.append(status)
-        lines.append("| " + " | ".join(cells) + " |")
-    lines += ["", provenance, ""]
-    return "\n".join(lines)
+        text = status[row.name]
+        cells = [extracted.cells[row.name][corner] for corner in config.corners
+                 if judged(config, row, corner)]
+        if text.startswith("not measured") or any(cell.value is None for cell in cells):
+            continue
+        missed = any(not meets(row, cell.value) for cell in cells)
+        if text.split()[0] != ("missed" if missed else "met"):
+            raise DatasheetError(f"row {row.name}: table.md says {text!r}, values.csv says "
+                                 f"{'missed' if missed else 'met'}")
 
-
-def section_levels(sweeps, picture, commands, corner):
-    bias = sweeps["bias_code"]
-    modulation = sweeps["mod_code"]
-    low, high = bias[min(bias)], bias[max(bias)]
-    steps_low = np.diff(modulation[min(modulation)])
-    steps_high = np.diff(modulation[max(modulation)])
-    lines = [
-        f"![Level currents against the codes at typical]({picture.name})",
-        "",
-        f"The figure gives the settled VCSEL current of each level at {corner} on the extracted "
-        f"core. On the left the bias code runs from 0000 to 1111 with the modulation code at 1010, and "
-        f"on the right the modulation code runs over the same range with the bias code at 1010. The "
-        f"dashed lines are the nominal laws, and `make datasheet` draws the plot from the sweeps "
-        f"below. The lowest level runs from {low[0]:.2f} mA at bias 0000 to "
-        f"{high[0]:.2f} mA at 1111. The level steps lie between {steps_low.min():.3f} and "
-        f"{steps_low.max():.3f} mA at modulation 0000 and between {steps_high.min():.3f} and "
-        f"{steps_high.max():.3f} mA at 1111.",
-        "",
-        "The sweeps come from these commands:",
-        "",
-    ]
-    lines += [f"    {command}" for command in commands]
-    lines.append("")
-    return "\n".join(lines)
-
-
-def section_eyes(eyes, picture, command):
-    lines = [
-        f"![Eye diagrams at tt and ss on the extracted core]({picture.name})",
-        "",
-        "The eyes are the VCSEL current of the PRBS7 run at 2.5 Gbaud with codes 1010, folded over two "
-        "UI from half a UI before each symbol slot, which is delayed by the latency that the eye "
-        "measurement finds. The dashed lines are the decision thresholds midway between the settled "
-        "levels, and `make datasheet` draws the plot.",
-        "",
-        "| Corner | Latency | Lower eye | Middle eye | Upper eye | Symbol errors |",
-        "|---|---|---|---|---|---|",
-    ]
-    for corner, figures in eyes.items():
-        lines.append(f"| {corner} | {figures['latency_ps']:.0f} ps | {figures['eye_lower_ui']:.4g} UI | "
-                     f"{figures['eye_middle_ui']:.4g} UI | {figures['eye_upper_ui']:.4g} UI | "
-                     f"{figures['symbol_errors']} |")
-    lines += ["", f"The waveforms are the prbs.txt files of `{command}`, measured again with the "
-              "functions of the sign-off's eye measurement, which agree with the figures it printed.", ""]
-    return "\n".join(lines)
-
-
-def section_noise(config, views, rows):
-    labels = [process for process in ("tt", "ss", "ff") if process in config.processes]
-    header = ["Level"] + [f"{view.title} {label}" for view in views for label in labels]
-    lines = [
-        "The output current noise is integrated from 1 MHz to 2.5 GHz at each static level. These are "
-        "estimates from `.noise` at the operating point of each level, since ngspice has no periodic "
-        f"noise analysis. The stretch rows hold each level to {format_limit(rows[0])}. The figures "
-        "come from the runs of the specification table.",
-        "",
-        "| " + " | ".join(header) + " |",
-        "|" + "---|" * len(header),
-    ]
-    for level, row in enumerate(rows):
-        cells = [str(level)]
-        for view in views:
-            for label in labels:
-                cell = view.cells[row.name][config.processes[label]]
-                cells.append(f"no value ({cell.log})" if cell.value is None
-                             else f"{format_number(cell.value)} uA")
-        lines.append("| " + " | ".join(cells) + " |")
-    lines.append("")
-    return "\n".join(lines)
-
-
-def section_power(config, power, limit_row):
-    lines = [
-        "The prbs bench prints the mean 1.8 V power and the mean 3.3 V rail current over the measured "
-        "PRBS7 symbols, with codes 1010. The rail current is the VCSEL current plus the cascode bias "
-        f"that the macro draws from vanode. The 1.8 V power row holds {format_limit(limit_row)} at "
-        f"{join_words(limit_row.corners)}. The figures come from the runs of the specification table.",
-        "",
-        "| Corner | Schematic 1.8 V power | Schematic 3.3 V current | Extracted 1.8 V power | "
-        "Extracted 3.3 V current |",
-        "|---|---|---|---|---|",
-    ]
-    for corner in config.corners:
-        cells = [corner]
-        for view in ("schematic", "extracted"):
-            figures, log = power[view][corner]
-            for name, unit in (("p18_mw", "mW"), ("i33_ma", "mA")):
-                cells.append(f"{figures[name]:.2f} {unit}" if name in figures else f"no value ({log})")
-        lines.append("| " + " | ".join(cells) + " |")
-    lines.append("")
-    return "\n".join(lines)
-
-
-def section_model(figures, fit, command):
-    lines = [
-        "The model gives the VCSEL current as the sum of each level's settled current, with its "
-        "error from the levels bench, and the fitted response of each transition, timed from the "
-        "input pins. A transition that ends a one-symbol run is shifted by its own fitted delay. "
-        "The jitter is Gaussian, with the output noise from .noise over the edge's slope, and the "
-        "levels move with the supplies by the sensitivities from levels runs with vdd and vanode "
-        f"moved. The model bench fits all of it at tt on the extracted core (`{command}`), runs "
-        "the transistor PRBS7 run beside it and measures both with the same eye measurement over "
-        "the same symbols, the model's jitter off. The PRBS15 eyes have the jitter on.",
-        "",
-        "| Figure | Lower eye | Middle eye | Upper eye |",
-        "|---|---|---|---|",
-    ]
-    for label, prefix in (("PRBS7 at 2.5 Gbaud, transistors", "transistor_"),
-                          ("PRBS7 at 2.5 Gbaud, model", "model_prbs7_"),
-                          ("PRBS15 at 2.5 Gbaud, model", "prbs15_2g5_"),
-                          ("PRBS15 at 3 Gbaud, model", "prbs15_3g_")):
-        cells = [f"{figures[prefix + name]:.4g} UI" for name in eye.EYE_NAMES]
-        lines.append(f"| {label} | " + " | ".join(cells) + " |")
-    noise = ", ".join(f"{value:.1f}" for value in fit["noise_ua"])
-    lines += [
-        "",
-        f"The largest difference of the PRBS7 eyes is {figures['eye_error_ui']:.4g} UI. The fitted "
-        f"responses leave at most {figures['fit_rms_error_pct']:.2f}% of a step as rms error, the "
-        f"largest jitter sigma is {figures['jitter_sigma_ps']:.2f} ps from {noise} uA rms at the "
-        f"four levels, and the pins cross {fit['pin_delay_ps']:.1f} ps after the sources' symbol "
-        "boundaries. `make model` fits the model at any corner and prints its PRBS15 eyes.",
-        "",
-    ]
-    return "\n".join(lines)
-
-
-def section_step(fit, picture, command):
-    shapes = fit["transitions"]
-    lines = [
-        f"![Single-step responses on the extracted core at tt]({picture.name})",
-        "",
-        "The plot shows the VCSEL current of the model bench's transitions run at tt against the "
-        "time from the input pins' crossing, each step from a settled level, with the model's "
-        f"fitted response over it (`{command}`).",
-        "",
-        "| Transition | Start | End | Mid-current after the pins | rms fit error |",
-        "|---|---|---|---|---|",
-    ]
-    for start, end in STEP_PAIRS:
-        shape = shapes[model.transition_key(start, end)]
-        middle, _ = model.mid_crossing(shape)
-        lines.append(f"| {start} to {end} | {shape['start_ma']:.3f} mA | {shape['end_ma']:.3f} mA | "
-                     f"{middle * 1e12:.0f} ps | {shape['rms_error'] * 100:.2f}% |")
-    lines.append("")
-    return "\n".join(lines)
-
-
-def section_startup(config, values, picture, command):
-    time_row = next(row for row in config.rows if row.bench == "powerup" and row.figure == "startup_us")
-    stress_row = next(row for row in config.rows if row.bench == "powerup" and row.figure == "v18_max_v")
-    lines = [
-        f"![Start-up at tt in both supply orders]({picture.name})",
-        "",
-        "The powerup bench ramps vdd and vanode over 100 ns each, one 2 us after the other, with the "
-        "inputs held at the top symbol. The start-up time runs from the later ramp until the VCSEL "
-        f"current stays within 5% of its settled level ({format_limit(time_row)}). The stress "
-        "figure is the highest voltage to ground on any terminal of a 1.8 V device during the run "
-        f"({format_limit(stress_row)}). The figures are the extracted sign-off's (`{command}`).",
-        "",
-        "| Corner | Order | Start-up | Highest 1.8 V terminal | Highest VCSEL current | Settled |",
-        "|---|---|---|---|---|---|",
-    ]
-    for corner in config.corners:
-        for order, label in ((0, "vdd first"), (1, "vanode first")):
-            folder = EXTRACTED / "spec" / "powerup" / f"{corner}_vanode_first_{order}"
-            _, current = read_columns(folder / "startup.txt", ("time", "ivcsel"))
-            cells = []
-            for row in (time_row, stress_row):
-                found = [item.value for item in values.get(row.name, [])
-                         if item.where == f"{corner} vanode_first={order}"]
-                cells.append(f"{format_number(found[0])} {row.unit}" if found else "no value")
-            cells += [f"{current.max() * 1e3:.1f} mA", f"{current[-1] * 1e3:.2f} mA"]
-            lines.append(f"| {corner} | {label} | " + " | ".join(cells) + " |")
-    lines += ["", "With vdd first, vg_bias charges to vdd while vanode is off, and the VCSEL current "
-              "overshoots its settled level once vanode comes up, until vg_bias discharges through "
-              "its filter. No row bounds that peak.", ""]
-    return "\n".join(lines)
-
-
-def section_layout(draw, core, picture, note):
-    corners = " / ".join(corner for corner, _ in core["load"])
-    loads = " / ".join(f"{format_number(value)}" for _, value in core["load"])
-    missed = [corner for corner, value in core["load"] if value > core["limit"]]
-    lines = [
-        f"![out_core layout]({picture.name})",
-        "",
-        "out_core holds the three slices with their cascodes, the bias-split devices, the followers "
-        "and their sinks. It is drawn in Magic by `make draw`, and `make picture` renders the "
-        "picture above.",
-        "",
-        "| Figure | Value |",
-        "|---|---|",
-        f"| Cell | {draw['cell']} |",
-    ]
-    lines += [f"| vssm strap of slice {slice_name} | {text} |" for slice_name, text in draw["straps"]]
-    lines += [
-        f"| Shared part of vssm | {draw['shared']} |",
-        f"| Wiring capacitance on out (extraction) | {core['out_ff']:.0f} fF in all, "
-        + ", ".join(f"{value:.0f} fF to {net}" for net, value in core["out_parts"]) + " |",
-        f"| Extraction | {core['devices']} devices, {core['capacitors']} capacitors |",
-        f"| Capacitance on out at 1 GHz, core alone at the top symbol with the pad, {corners} | "
-        f"{loads} pF, " + (f"missed at {' and '.join(missed)}" if missed else "met") + " |",
-        "",
-        f"The strap resistances are computed by the drawing script from the drawn widths, since the "
-        f"extraction holds capacitance only. The rest comes from {note} Its DRC reports "
-        f"\"{core['drc']}\" and its LVS reports "
-        f"\"{core['lvs']}\". The capacitance row holds {format_limit(core['row'])}.",
-        "",
-    ]
-    return "\n".join(lines)
-
-
-def section_open(config, core_config, pending):
-    rows = {f"blue_ladder:{row.name}": row for row in config.rows}
-    rows.update({f"out_core:{row.name}": row for row in core_config.rows})
-    lines = [
-        "These rows are open. The figure is the one that the design reaches now, and the reason is "
-        "the one recorded with the open item.",
-        "",
-        "| Row | Figure | Reason |",
-        "|---|---|---|",
-    ]
-    others = []
-    for key, reason in pending.items():
-        parts = key.split(":")
-        if len(parts) == 3 and parts[1] == "spec":
-            row = rows.get(f"{parts[0]}:{parts[2]}")
-            if row is None:
-                raise DatasheetError(f"signoff/pending: {key} names no row")
-            if ";" in reason:
-                figure, why = (part.strip() for part in reason.split(";", 1))
+    schematic = View("Schematic", False, {row.name: {} for row in config.rows})
+    for row in config.rows:
+        for corner in config.corners:
+            name = f"sch_{row.bench}_{config.processes['tt']}_mismatch" if row.samples \
+                else f"sch_{row.bench}_{corner}"
+            if row.bench not in config.benches or name not in records:
+                schematic.cells[row.name][corner] = Cell(None, 0, "no run")
             else:
-                figure, why = "no figure", reason
-            lines.append(f"| {row.about} ({parts[0]}) | {figure} | {why} |")
-        else:
-            others.append((key, reason))
-    lines += ["", "These items are open beside the rows: the misses at the crossings of the specified "
-              "ranges, which `make crossings` runs outside CI, and what was found in the sign-off tool.",
-              "", "| Item | State |", "|---|---|"]
-    lines += [f"| {key} | {reason} |" for key, reason in others]
-    lines.append("")
-    return "\n".join(lines)
+                schematic.cells[row.name][corner] = pick(row, corner, read_values(WORK / name),
+                                                         WORK / name, WORK / "logs" / f"{name}.log")
+    return [schematic, extracted]
+
+
+def missing_cells(config, views):
+    return [f"{view.title.lower()} {row.name} at {corner} ({view.cells[row.name][corner].log})"
+            for view in views for row in config.rows if row.bench in config.benches
+            for corner in row.corners
+            if judged(config, row, corner) and view.cells[row.name][corner].value is None]
+
 
 # inputs of the sections
 
 def read_ports():
+    """Return the pin table's entries for the ports of the top-level subcircuit."""
     text = need(TOP_NETLIST).read_text()
     match = re.search(r"^\.subckt\s+blue_ladder\s+(.*?)^(?!\+)", text, re.M | re.S)
     if not match:
         raise DatasheetError(f"{relative(TOP_NETLIST)}: no .subckt blue_ladder")
     ports = match.group(1).replace("\n+", " ").split()
-    listed = []
-    for name in PORTS:
+    entries, listed = {}, []
+    for name, entry in PORTS.items():
         bus = re.fullmatch(r"(\w+)_0 to \1_3", name)
-        listed += [f"{bus.group(1)}_{bit}" for bit in range(4)] if bus else [name]
+        pins = [f"{bus.group(1)}_{bit}" for bit in range(4)] if bus else [name]
+        if name not in OPTIONAL_PORTS or set(pins) & set(ports):
+            entries[name] = entry
+            listed += pins
     if sorted(ports) != sorted(listed):
         raise DatasheetError(f"{relative(TOP_NETLIST)}: ports {' '.join(ports)} differ from the pin "
-                             f"table ({' '.join(listed)})")
-    return PORTS
+                             f"table ({' '.join(listed)}), which PORTS in {GENERATOR} holds")
+    return entries
 
 
 def read_conditions(config):
@@ -837,8 +550,7 @@ def read_conditions(config):
 
     def spread(key, parameter=False):
         values = [corner["params"][key] if parameter else corner[key] for corner in corners]
-        middle = typical["params"][key] if parameter else typical[key]
-        return min(values), middle, max(values)
+        return min(values), typical["params"][key] if parameter else typical[key], max(values)
 
     conditions = [("vdd", spread("vdd"), "V"), ("vanode", spread("vanode", True), "V"),
                   ("Temperature", spread("temp"), "C")]
@@ -849,44 +561,73 @@ def read_conditions(config):
 
 
 def read_diagram():
-    text = need(README).read_text()
-    match = re.search(r"^## Block diagram\s*\n+```\n(.*?)\n```", text, re.M | re.S)
+    match = re.search(r"^## Block diagram\s*\n+```\n(.*?)\n```", need(README).read_text(), re.M | re.S)
     if not match:
         raise DatasheetError("README.md: no block diagram under '## Block diagram'")
     return match.group(1)
 
 
-def read_printed(path):
-    figures = {}
-    for line in need(path).read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"([a-z][a-z0-9_]*) = (\S+)", line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise DatasheetError(f"{relative(path)}: {line.strip()!r} is not a number")
-    return figures
-
-
 def read_sweep(folder, swept, held):
-    values = read_values(folder)
-    wheres = sorted({item.where for item in values.get("step_ratio", [])})
     levels = {}
-    for where in wheres:
+    for where in sorted({item.where for item in read_values(folder).get("step_ratio", [])}):
         fields = dict(part.split("=") for part in where.split()[1:])
-        code = int(float(fields[swept]))
         if int(float(fields[held])) != SWEEP_HOLD:
             raise DatasheetError(f"{relative(folder)}: run {where!r} is not at {held}={SWEEP_HOLD}")
-        run = folder / "spec" / "levels" / where.replace(" ", "_").replace("=", "_")
-        printed = read_printed(run / "run.log")
-        missing = [f"l{level}_ma" for level in range(4) if f"l{level}_ma" not in printed]
+        log = folder / "spec" / "levels" / where.replace(" ", "_").replace("=", "_") / "run.log"
+        printed = read_printed(log)
+        missing = [name for name in model_fit.LEVEL_NAMES if name not in printed]
         if missing:
-            raise DatasheetError(f"{relative(run / 'run.log')}: no value for {', '.join(missing)}")
-        levels[code] = [printed[f"l{level}_ma"] for level in range(4)]
+            raise DatasheetError(f"{relative(log)}: no value for {', '.join(missing)}")
+        levels[int(float(fields[swept]))] = [printed[name] for name in model_fit.LEVEL_NAMES]
     absent = sorted(set(SWEEP_CODES) - set(levels))
     if absent:
         raise DatasheetError(f"{relative(folder)}: no run at {swept} {absent}")
     return levels
+
+
+def read_eyes(config):
+    """Measure the sign-off's PRBS waveforms again and check them against its printed eyes."""
+    eyes = {}
+    for process in EYE_CORNERS:
+        corner = config.processes[process]
+        run = run_folder("prbs", corner)
+        figures = eye.measure(*eye.read_waveform(need(run / "prbs.txt")), config.corner_table[corner]["vdd"])
+        printed = read_printed(run / "post.log")
+        for name in (*eye.EYE_NAMES, "symbol_errors"):
+            if name not in printed or abs(printed[name] - figures[name]) > 1e-4:
+                raise DatasheetError(f"{relative(run / 'post.log')}: {name} is {printed.get(name)}, "
+                                     f"measured again {figures[name]}")
+        eyes[corner] = figures
+    return eyes
+
+
+def read_power(config, missing):
+    power = {"schematic": {}, "extracted": {}}
+    for corner in config.corners:
+        for view, run in (("schematic", WORK / f"sch_prbs_{corner}" / "spec" / "prbs" / corner),
+                          ("extracted", run_folder("prbs", corner))):
+            log = run / "post.log"
+            figures = read_printed(log) if log.is_file() else {}
+            missing += [f"{view} {name} at {corner} ({relative(log)})"
+                        for name in ("p18_mw", "i33_ma") if name not in figures]
+            power[view][corner] = (figures, relative(log))
+    return power
+
+
+def read_model(config):
+    run = run_folder("model", config.processes["tt"])
+    figures = read_printed(run / "command.log")
+    for name in ("eye_error_ui", "fit_rms_error_pct", "jitter_sigma_ps"):
+        if name not in figures:
+            raise DatasheetError(f"{relative(run / 'command.log')}: no {name} printed")
+    fitted = model.read_fit(run / "model_fit.json")
+    return figures, fitted, model_fit.read_transitions(need(run / "runs" / "transitions" / "transitions.txt"))
+
+
+def read_runs(config, bench, name, columns, settings):
+    """Return the columns of a waveform file of a bench's runs, by corner and by key of settings."""
+    return {corner: {key: readers.read_columns(need(run_folder(bench, corner, at) / name), columns)
+                     for key, at in settings} for corner in config.corners}
 
 
 def read_draw_log():
@@ -897,28 +638,26 @@ def read_draw_log():
     if len(straps) != 3 or not shared or not cell:
         raise DatasheetError(f"{relative(DRAW_LOG)}: no strap resistances or cell size")
     return {"straps": [(name, f"{value} ohm") for name, value in straps],
-            "shared": f"{shared.group(1)} ohm",
-            "cell": f"{cell.group(1)} um by {cell.group(2)} um"}
+            "shared": f"{shared.group(1)} ohm", "cell": f"{cell.group(1)} um by {cell.group(2)} um"}
 
 
 def read_core(core_config):
     report = json.loads(need(CORE / "report.json").read_text())
-    netlist = need(CORE / "netlists" / "out_core.spice").read_text()
-    if "extracted by Magic" not in netlist.splitlines()[0]:
+    netlist = need(CORE / "netlists" / "out_core.spice").read_text().splitlines()
+    if "extracted by Magic" not in netlist[0]:
         raise DatasheetError(f"{relative(CORE / 'netlists' / 'out_core.spice')}: not an extraction")
     parts = {}
-    for line in netlist.splitlines():
-        fields = line.split()
-        if line.startswith("C") and "out" in fields[1:3]:
+    for fields in (line.split() for line in netlist if line.startswith("C")):
+        if "out" in fields[1:3]:
             other = fields[2] if fields[1] == "out" else fields[1]
             parts[other] = parts.get(other, 0.0) + float(fields[3]) * 1e15
     if not parts:
         raise DatasheetError("the out_core extraction has no capacitor on out")
     row = core_config.rows[0]
-    values = read_values(CORE).get(row.name, [])
     load = []
     for corner in core_config.corners:
-        found = [item.value for item in values if item.where.split()[0] == corner]
+        found = [item.value for item in read_values(CORE).get(row.name, [])
+                 if item.where.split()[0] == corner]
         if not found:
             raise DatasheetError(f"{relative(CORE / 'spec' / 'values.csv')}: no {row.name} at {corner}")
         load.append((corner, found[0]))
@@ -927,21 +666,343 @@ def read_core(core_config):
     lvs = "; ".join(item["text"] for item in checks["lvs"]["items"])
     if checks["drc"]["status"] != "pass" or checks["lvs"]["status"] != "pass":
         drc += f" (DRC {checks['drc']['status']}, LVS {checks['lvs']['status']})"
-    grouped = sorted(parts.items(), key=lambda item: -item[1])
-    return {"verdict": report["verdict"], "drc": drc, "lvs": lvs, "row": row,
-            "limit": row.maximum, "load": load, "out_ff": sum(parts.values()), "out_parts": grouped,
-            "devices": sum(1 for line in netlist.splitlines() if line.startswith("X")),
-            "capacitors": sum(1 for line in netlist.splitlines() if line.startswith("C"))}
+    return {"drc": drc, "lvs": lvs, "row": row, "load": load, "out_ff": sum(parts.values()),
+            "out_parts": sorted(parts.items(), key=lambda item: -item[1]),
+            "devices": sum(1 for line in netlist if line.startswith("X")),
+            "capacitors": sum(1 for line in netlist if line.startswith("C"))}
+
+
+def disable_figures(time, current, vtx, vdd, path):
+    """Return the VCSEL current before tx_disable rises, at its fall, highest after it and at the end."""
+    high = vtx > vdd / 2
+    rise = int(np.argmax(high))
+    fall = rise + int(np.argmax(~high[rise:]))
+    if rise == 0 or not high[rise] or high[fall]:
+        raise DatasheetError(f"{relative(path)}: tx_disable does not rise and fall through {vdd / 2:g} V")
+    return current[rise - 1], current[fall - 1], current[fall:].max(), current[-1]
+
+
+# sections
+
+def section_overview(ports, conditions, reference_ua, diagram):
+    supply, anode = conditions[0][1], conditions[1][1]
+    return "\n".join([
+        "blue-ladder is a PAM-4 driver macro on SKY130 for an 850 nm VCSEL in the transmit lane of a "
+        "short-reach multimode optical link. It sends 2.5 Gbaud (5 Gb/s) from two MCML data inputs, A "
+        "as the most significant bit and B as the least. The two bits are Gray-coded onto three "
+        "thermometer bits, and each bit switches one common-source output slice, so that the VCSEL "
+        "current rises by one modulation step for each level above the lowest. Two static 4-bit codes "
+        "set the bias current (6 mA plus 0.4 mA a code step) and the modulation step (1.0 mA plus "
+        "0.1 mA a code step) from a reference current.",
+        "", "## Pins", "",
+        *table(("Port", "Direction", "Domain", "Function"),
+               [(name, *entry) for name, entry in ports.items()]),
+        "", "## Operating conditions", "",
+        *table(("Quantity", "Minimum", "Typical", "Maximum"),
+               [(label, *(f"{value:g} {unit}" for value in values)) for label, values, unit in conditions]),
+        f"| Reference current into iref | | {reference_ua:g} uA | |",
+        "",
+        f"The anode rail is {anode[1]:g} V within {100 * (anode[2] / anode[1] - 1):.0f}% and follows the "
+        f"supply corner, so that {supply[0]:g} V is taken with {anode[0]:g} V and {supply[2]:g} V with "
+        f"{anode[2]:g} V.",
+        "", "## Block diagram", "", "```", diagram, "```", "",
+    ])
+
+
+def row_cells(config, views, row):
+    """Return a row's cells in both views, and whether the judged view measured and missed it."""
+    cells, measured, missed = [], False, False
+    for view in views:
+        for label in labels(config):
+            corner = config.processes[label]
+            cell = view.cells[row.name][corner]
+            if corner not in row.corners or (row.samples and label != "tt"):
+                cells.append("—")
+            elif row.bench not in config.benches:
+                cells.append("not measured")
+            elif cell.value is None:
+                cells.append(f"no value ({cell.log})")
+            else:
+                mark = "met" if meets(row, cell.value) else "missed"
+                samples = f", worst of {cell.count}" if row.samples else ""
+                cells.append(f"{format_number(cell.value)} {mark}{samples}")
+                measured |= view.judged
+                missed |= view.judged and mark == "missed"
+    return cells, measured, missed
+
+
+def row_status(config, row, pending, measured, missed):
+    reason = pending_for(pending, "blue_ladder", row.name)
+    if row.bench not in config.benches:
+        status = f"open: {short_reason(reason)}" if reason else "not measured, no bench yet"
+    elif reason:
+        status = f"{'missed, ' if missed else ''}open: {short_reason(reason)}"
+    elif not measured:
+        status = "no value"
+    else:
+        status = "missed" if missed else "met"
+    return f"stretch, {status}" if row.stretch else status
+
+
+def section_rows(config, views, pending, provenance):
+    columns = [f"{view.title} {label}" for view in views for label in labels(config)]
+    header = ["Row", "Limit", *columns, "Status"]
+    rows = []
+    for row in config.rows:
+        text = row.about + (" (project row)" if row.project else "") + (" (stretch)" if row.stretch else "")
+        cells, measured, missed = row_cells(config, views, row)
+        rows.append([text, format_limit(row), *cells, row_status(config, row, pending, measured, missed)])
+    return "\n".join([
+        "Each row is held at all three corners unless it names fewer, with codes 1010 (10 mA bias, "
+        "2.0 mA a step) unless its text gives others. The schematic columns simulate every cell from "
+        "its schematic. The extracted columns simulate out_core from its layout (capacitance only) and "
+        "every other cell from its schematic. Each figure is marked met or missed against the limit. A "
+        "dash marks a corner at which the row is not specified, and the mismatch row gives the worst of "
+        "its samples at typical.",
+        "", *table(header, rows), "", provenance, "",
+    ])
+
+
+def section_levels(sweeps, picture, commands, corner):
+    bias, modulation = sweeps["bias_code"], sweeps["mod_code"]
+    low, high = bias[min(bias)], bias[max(bias)]
+    steps_low, steps_high = np.diff(modulation[min(modulation)]), np.diff(modulation[max(modulation)])
+    return "\n".join([
+        f"![Level currents against the codes at typical]({picture.name})",
+        "",
+        f"The figure gives the settled VCSEL current of each level at {corner} on the extracted "
+        f"core. On the left the bias code runs from 0000 to 1111 with the modulation code at 1010, and "
+        f"on the right the modulation code runs over the same range with the bias code at 1010. The "
+        f"dashed lines are the nominal laws, and `make datasheet` draws the plot from the sweeps "
+        f"below. The lowest level runs from {low[0]:.2f} mA at bias 0000 to "
+        f"{high[0]:.2f} mA at 1111. The level steps lie between {steps_low.min():.3f} and "
+        f"{steps_low.max():.3f} mA at modulation 0000 and between {steps_high.min():.3f} and "
+        f"{steps_high.max():.3f} mA at 1111.",
+        "", "The sweeps come from these commands:", "", *(f"    {command}" for command in commands), "",
+    ])
+
+
+def section_eyes(eyes, picture, command):
+    return "\n".join([
+        f"![Eye diagrams at tt and ss on the extracted core]({picture.name})",
+        "",
+        "The eyes are the VCSEL current of the PRBS7 run at 2.5 Gbaud with codes 1010, folded over two "
+        "UI from half a UI before each symbol slot, which is delayed by the latency that the eye "
+        "measurement finds. The dashed lines are the decision thresholds midway between the settled "
+        "levels, and `make datasheet` draws the plot.",
+        "",
+        *table(("Corner", "Latency", "Lower eye", "Middle eye", "Upper eye", "Symbol errors"),
+               [(corner, f"{figures['latency_ps']:.0f} ps",
+                 *(f"{figures[name]:.4g} UI" for name in eye.EYE_NAMES), f"{figures['symbol_errors']}")
+                for corner, figures in eyes.items()]),
+        "",
+        f"The waveforms are the prbs.txt files of `{command}`, measured again with the functions of the "
+        "sign-off's eye measurement, which agree with the figures it printed.",
+        "",
+    ])
+
+
+def section_noise(config, views, rows):
+    header = ["Level"] + [f"{view.title} {label}" for view in views for label in labels(config)]
+    cells = [[str(level)] + [f"no value ({cell.log})" if cell.value is None
+                             else f"{format_number(cell.value)} uA"
+                             for view in views for label in labels(config)
+                             for cell in [view.cells[row.name][config.processes[label]]]]
+             for level, row in enumerate(rows)]
+    return "\n".join([
+        "The output current noise is integrated from 1 MHz to 2.5 GHz at each static level. These are "
+        "estimates from `.noise` at the operating point of each level, since ngspice has no periodic "
+        f"noise analysis. The stretch rows hold each level to {format_limit(rows[0])}. The figures "
+        "come from the runs of the specification table.",
+        "", *table(header, cells), "",
+    ])
+
+
+def section_power(config, power, limit_row):
+    rows = []
+    for corner in config.corners:
+        cells = [corner]
+        for view in ("schematic", "extracted"):
+            figures, log = power[view][corner]
+            cells += [f"{figures[name]:.2f} {unit}" if name in figures else f"no value ({log})"
+                      for name, unit in (("p18_mw", "mW"), ("i33_ma", "mA"))]
+        rows.append(cells)
+    return "\n".join([
+        "The prbs bench prints the mean 1.8 V power and the mean 3.3 V rail current over the measured "
+        "PRBS7 symbols, with codes 1010. The rail current is the VCSEL current plus the cascode bias "
+        f"that the macro draws from vanode. The 1.8 V power row holds {format_limit(limit_row)} at "
+        f"{join_words(limit_row.corners)}. The figures come from the runs of the specification table.",
+        "",
+        *table(("Corner", "Schematic 1.8 V power", "Schematic 3.3 V current", "Extracted 1.8 V power",
+                "Extracted 3.3 V current"), rows),
+        "",
+    ])
+
+
+def section_model(figures, fit, command):
+    rows = [(label, *(f"{figures[prefix + name]:.4g} UI" for name in eye.EYE_NAMES))
+            for label, prefix in (("PRBS7 at 2.5 Gbaud, transistors", "transistor_"),
+                                  ("PRBS7 at 2.5 Gbaud, model", "model_prbs7_"),
+                                  ("PRBS15 at 2.5 Gbaud, model", "prbs15_2g5_"),
+                                  ("PRBS15 at 3 Gbaud, model", "prbs15_3g_"))]
+    noise = ", ".join(f"{value:.1f}" for value in fit["noise_ua"])
+    return "\n".join([
+        "The model gives the VCSEL current as the sum of each level's settled current, with its "
+        "error from the levels bench, and the fitted response of each transition, timed from the "
+        "input pins. A transition that ends a one-symbol run is shifted by its own fitted delay. "
+        "The jitter is Gaussian, with the output noise from .noise over the edge's slope, and the "
+        "levels move with the supplies by the sensitivities from levels runs with vdd and vanode "
+        f"moved. The model bench fits all of it at tt on the extracted core (`{command}`), runs "
+        "the transistor PRBS7 run beside it and measures both with the same eye measurement over "
+        "the same symbols, the model's jitter off. The PRBS15 eyes have the jitter on.",
+        "",
+        *table(("Figure", "Lower eye", "Middle eye", "Upper eye"), rows),
+        "",
+        f"The largest difference of the PRBS7 eyes is {figures['eye_error_ui']:.4g} UI. The fitted "
+        f"responses leave at most {figures['fit_rms_error_pct']:.2f}% of a step as rms error, the "
+        f"largest jitter sigma is {figures['jitter_sigma_ps']:.2f} ps from {noise} uA rms at the "
+        f"four levels, and the pins cross {fit['pin_delay_ps']:.1f} ps after the sources' symbol "
+        "boundaries. `make model` fits the model at any corner and prints its PRBS15 eyes.",
+        "",
+    ])
+
+
+def section_step(fit, picture, command):
+    rows = []
+    for start, end in STEP_PAIRS:
+        shape = fit["transitions"][model.transition_key(start, end)]
+        middle, _ = model.mid_crossing(shape)
+        rows.append((f"{start} to {end}", f"{shape['start_ma']:.3f} mA", f"{shape['end_ma']:.3f} mA",
+                     f"{middle * 1e12:.0f} ps", f"{shape['rms_error'] * 100:.2f}%"))
+    return "\n".join([
+        f"![Single-step responses on the extracted core at tt]({picture.name})",
+        "",
+        "The plot shows the VCSEL current of the model bench's transitions run at tt against the "
+        "time from the input pins' crossing, each step from a settled level, with the model's "
+        f"fitted response over it (`{command}`).",
+        "",
+        *table(("Transition", "Start", "End", "Mid-current after the pins", "rms fit error"), rows),
+        "",
+    ])
+
+
+def section_startup(config, values, startups, picture, command):
+    time_row, stress_row = (next(row for row in bench_rows(config, "powerup") if row.figure == figure)
+                            for figure in ("startup_us", "v18_max_v"))
+    rows = []
+    for corner in config.corners:
+        for order, label in SUPPLY_ORDERS:
+            found = [[item.value for item in values.get(row.name, [])
+                      if item.where == f"{corner} vanode_first={order}"] for row in (time_row, stress_row)]
+            _, current = startups[corner][order]
+            rows.append([corner, label] + [f"{format_number(items[0])} {row.unit}" if items else "no value"
+                                           for items, row in zip(found, (time_row, stress_row))]
+                        + [f"{current.max() * 1e3:.1f} mA", f"{current[-1] * 1e3:.2f} mA"])
+    return "\n".join([
+        f"![Start-up at tt in both supply orders]({picture.name})",
+        "",
+        "The powerup bench ramps vdd and vanode over 100 ns each, one 2 us after the other, with the "
+        "inputs held at the top symbol. The start-up time runs from the later ramp until the VCSEL "
+        f"current stays within 5% of its settled level ({format_limit(time_row)}). The stress "
+        "figure is the highest voltage to ground on any terminal of a 1.8 V device during the run "
+        f"({format_limit(stress_row)}). The figures are the extracted sign-off's (`{command}`).",
+        "",
+        *table(("Corner", "Order", "Start-up", "Highest 1.8 V terminal", "Highest VCSEL current", "Settled"),
+               rows),
+        "",
+        "With vdd first, vg_bias charges to vdd while vanode is off, and the VCSEL current "
+        "overshoots its settled level once vanode comes up, until vg_bias discharges through "
+        "its filter. No row bounds that peak.",
+        "",
+    ])
+
+
+def section_disable(config, disables, at, picture, command):
+    rows = []
+    for corner in config.corners:
+        path = run_folder("disable", corner, at) / "disable.txt"
+        before, released, peak, settled = disable_figures(*disables[corner][0],
+                                                          config.corner_table[corner]["vdd"], path)
+        rows.append((corner, f"{before * 1e3:.2f} mA", f"{format_number(released * 1e6)} uA",
+                     f"{peak * 1e3:.2f} mA", f"{settled * 1e3:.2f} mA"))
+    return "\n".join([
+        f"![VCSEL current through a disable and a release at tt]({picture.name})",
+        "",
+        "The disable bench takes tx_disable high and back low, and the plot gives the VCSEL current "
+        "and the tx_disable pin at tt. The table gives the VCSEL current just before tx_disable "
+        "rises, when it falls again, its highest value after the release and its value at the end of "
+        f"the run. The figures are the extracted sign-off's (`{command}`).",
+        "",
+        *table(("Corner", "Before the disable", "At the release", "Highest after the release", "Settled"),
+               rows),
+        "",
+    ])
+
+
+def section_layout(draw, core, picture, note):
+    corners = " / ".join(corner for corner, _ in core["load"])
+    loads = " / ".join(f"{format_number(value)}" for _, value in core["load"])
+    missed = [corner for corner, value in core["load"] if value > core["row"].maximum]
+    rows = [("Cell", draw["cell"]), *((f"vssm strap of slice {name}", text) for name, text in draw["straps"]),
+            ("Shared part of vssm", draw["shared"]),
+            ("Wiring capacitance on out (extraction)", f"{core['out_ff']:.0f} fF in all, "
+             + ", ".join(f"{value:.0f} fF to {net}" for net, value in core["out_parts"])),
+            ("Extraction", f"{core['devices']} devices, {core['capacitors']} capacitors"),
+            (f"Capacitance on out at 1 GHz, core alone at the top symbol with the pad, {corners}",
+             f"{loads} pF, " + (f"missed at {' and '.join(missed)}" if missed else "met"))]
+    return "\n".join([
+        f"![out_core layout]({picture.name})",
+        "",
+        "out_core holds the three slices with their cascodes, the bias-split devices, the followers "
+        "and their sinks. It is drawn in Magic by `make draw`, and `make picture` renders the "
+        "picture above.",
+        "",
+        *table(("Figure", "Value"), rows),
+        "",
+        f"The strap resistances are computed by the drawing script from the drawn widths, since the "
+        f"extraction holds capacitance only. The rest comes from {note} Its DRC reports "
+        f"\"{core['drc']}\" and its LVS reports \"{core['lvs']}\". The capacitance row holds "
+        f"{format_limit(core['row'])}.",
+        "",
+    ])
+
+
+def section_open(config, core_config, pending):
+    rows = {f"blue_ladder:{row.name}": row for row in config.rows}
+    rows.update({f"out_core:{row.name}": row for row in core_config.rows})
+    open_rows, others = [], []
+    for key, reason in pending.items():
+        parts = key.split(":")
+        if len(parts) != 3 or parts[1] != "spec":
+            others.append((key, reason))
+            continue
+        row = rows.get(f"{parts[0]}:{parts[2]}")
+        if row is None:
+            raise DatasheetError(f"signoff/pending: {key} names no row")
+        figure, why = ("no figure", reason) if ";" not in reason \
+            else (part.strip() for part in reason.split(";", 1))
+        open_rows.append((f"{row.about} ({parts[0]})", figure, why))
+    return "\n".join([
+        "These rows are open. The figure is the one that the design reaches now, and the reason is "
+        "the one recorded with the open item.",
+        "", *table(("Row", "Figure", "Reason"), open_rows), "",
+        "These items are open beside the rows: the misses at the crossings of the specified "
+        "ranges, which `make crossings` runs outside CI, and what was found in the sign-off tool.",
+        "", *table(("Item", "State"), others), "",
+    ])
 
 
 # plots
 
-def save_png(figure, path, description):
+def save_plot(pyplot, figure, path, description):
     from PIL import Image, PngImagePlugin
 
-    # reduce to a 64-colour palette, which keeps each plot near 30 kB
+    figure.tight_layout()
     buffer = io.BytesIO()
     figure.savefig(buffer, dpi=90, format="png")
+    pyplot.close(figure)
+
+    # reduce to a 64-colour palette, which keeps each plot near 30 kB
     image = Image.open(buffer).convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT)
     info = PngImagePlugin.PngInfo()
     info.add_text("Title", path.name)
@@ -954,32 +1015,58 @@ def save_png(figure, path, description):
     progress(f"wrote {relative(path)}, {size // 1000} kB")
 
 
+def finish_axis(axis, xlabel, legend=True):
+    axis.set_xlabel(xlabel)
+    axis.grid(True, linewidth=0.3)
+    if legend:
+        axis.legend(fontsize=8)
+
+
 def plot_levels(pyplot, sweeps, path, description):
     figure, axes = pyplot.subplots(1, 2, figsize=(10, 4), sharey=True)
     codes = np.array(list(SWEEP_CODES))
+    held = np.full(codes.shape, float(SWEEP_HOLD))
     for axis, swept, title in ((axes[0], "bias_code", "bias code, modulation 1010"),
                                (axes[1], "mod_code", "modulation code, bias 1010")):
         levels = np.array([sweeps[swept][code] for code in codes])
+        bias, modulation = (codes, held) if swept == "bias_code" else (held, codes)
         for level in range(4):
             axis.plot(codes, levels[:, level], marker="o", markersize=3, label=f"level {level}")
-        if swept == "bias_code":
-            nominal_low = BIAS_MA[0] + BIAS_MA[1] * codes
-            nominal_step = np.full(codes.shape, STEP_MA[0] + STEP_MA[1] * SWEEP_HOLD)
-        else:
-            nominal_low = np.full(codes.shape, BIAS_MA[0] + BIAS_MA[1] * SWEEP_HOLD)
-            nominal_step = STEP_MA[0] + STEP_MA[1] * codes
         for level in range(4):
-            axis.plot(codes, nominal_low + level * nominal_step, color="0.5", linestyle="--",
-                      linewidth=0.8, label="nominal" if level == 0 else None)
-        axis.set_xlabel(title)
+            axis.plot(codes, BIAS_MA[0] + BIAS_MA[1] * bias + level * (STEP_MA[0] + STEP_MA[1] * modulation),
+                      color="0.5", linestyle="--", linewidth=0.8, label="nominal" if level == 0 else None)
+        finish_axis(axis, title, legend=False)
         axis.set_xticks(codes[::3])
-        axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("VCSEL current (mA)")
     axes[0].legend(fontsize=8, loc="upper left")
     figure.suptitle("Settled level currents, tt_1v80_27C, extracted out_core", fontsize=10)
-    figure.tight_layout()
-    save_png(figure, path, description)
-    pyplot.close(figure)
+    save_plot(pyplot, figure, path, description)
+
+
+def plot_eyes(pyplot, eyes, path, description):
+    figure, axes = pyplot.subplots(1, len(eyes), figsize=(10, 4), sharey=True)
+    for axis, (corner, figures) in zip(axes, eyes.items()):
+        folded = figures["folded"]
+        phase = (np.arange(folded.shape[1]) - figures["margin"]) / eye.POINTS_PER_UI
+
+        # draw the traces as a density in a few shades, which stays small as a PNG where
+        # overlaid lines do not
+        counts, phase_edges, current_edges = np.histogram2d(
+            np.tile(phase, folded.shape[0]), folded.ravel() * 1e3, bins=(len(phase) // 2, 240))
+        density = np.ma.masked_equal(np.ceil(np.log2(counts.T + 1)), 0)
+        axis.imshow(density, origin="lower", aspect="auto", cmap=pyplot.get_cmap("Blues", 8),
+                    vmin=0, vmax=8, interpolation="nearest",
+                    extent=(phase_edges[0], phase_edges[-1], current_edges[0], current_edges[-1]))
+        settled = [figures[f"l{level}_ma"] for level in range(4)]
+        for low, high in zip(settled, settled[1:]):
+            axis.axhline((low + high) / 2, color="tab:red", linestyle="--", linewidth=0.8)
+        axis.set_title(f"{corner}: eyes {figures['eye_lower_ui']:.3f}, {figures['eye_middle_ui']:.3f}, "
+                       f"{figures['eye_upper_ui']:.3f} UI", fontsize=9)
+        finish_axis(axis, "time after the latency (UI)", legend=False)
+        axis.set_xlim(phase[0], phase[-1])
+    axes[0].set_ylabel("VCSEL current (mA)")
+    figure.suptitle("PRBS7 at 2.5 Gbaud, codes 1010, extracted out_core", fontsize=10)
+    save_plot(pyplot, figure, path, description)
 
 
 def plot_steps(pyplot, waveform, fit, path, description):
@@ -992,131 +1079,38 @@ def plot_steps(pyplot, waveform, fit, path, description):
             symbol = next(symbol for symbol, first, last in settled_steps if (first, last) == (start, end))
             pins = model_fit.pin_crossing(time, va, vb, start, end, model_fit.T0 + symbol * model_fit.UI)
             shape = fit["transitions"][model.transition_key(start, end)]
-            measured = np.interp(pins + tau, time, current) * 1e3
             fitted = shape["start_ma"] + (shape["end_ma"] - shape["start_ma"]) * model.step_shape(tau, shape)
-            axis.plot(tau * 1e12, measured, color=colour, linewidth=1.2, label=f"{start} to {end}")
+            axis.plot(tau * 1e12, np.interp(pins + tau, time, current) * 1e3, color=colour, linewidth=1.2,
+                      label=f"{start} to {end}")
             axis.plot(tau * 1e12, fitted, color="black", linewidth=0.6, linestyle="--")
         axis.set_title(f"{title}, transistors (colour) and model (dashed)", fontsize=9)
-        axis.set_xlabel("time after the pins cross (ps)")
-        axis.grid(True, linewidth=0.3)
-        axis.legend(fontsize=8)
+        finish_axis(axis, "time after the pins cross (ps)")
     axes[0].set_ylabel("VCSEL current (mA)")
-    figure.tight_layout()
-    save_png(figure, path, description)
-    pyplot.close(figure)
+    save_plot(pyplot, figure, path, description)
 
 
 def plot_startup(pyplot, runs, path, description):
     figure, axis = pyplot.subplots(figsize=(10, 3.4))
-    for (label, (time, current)), colour in zip(runs.items(), ("tab:blue", "tab:orange")):
+    for (order, label), colour in zip(SUPPLY_ORDERS, ("tab:blue", "tab:orange")):
+        time, current = runs[order]
         axis.plot(time * 1e6, current * 1e3, color=colour, linewidth=1.0, label=label)
-    axis.set_xlabel("time (us)")
     axis.set_ylabel("VCSEL current (mA)")
     axis.set_title("tt, top symbol held, vdd and vanode ramped over 100 ns, 2 us apart", fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    save_png(figure, path, description)
-    pyplot.close(figure)
+    finish_axis(axis, "time (us)")
+    save_plot(pyplot, figure, path, description)
 
 
-def read_columns(path, names):
-    try:
-        return model_bench.read_columns(need(path), names)
-    except model.ModelError as error:
-        raise DatasheetError(str(error)) from error
-
-
-def plot_eyes(pyplot, eyes, path, description):
-    figure, axes = pyplot.subplots(1, len(eyes), figsize=(10, 4), sharey=True)
-    for axis, (corner, figures) in zip(axes, eyes.items()):
-        folded = figures["folded"]
-        phase = (np.arange(folded.shape[1]) - figures["margin"]) / eye.POINTS_PER_UI
-
-        # draw the traces as a density in a few shades, which stays small as a PNG where
-        # overlaid lines do not
-        counts, phase_edges, current_edges = np.histogram2d(
-            np.tile(phase, folded.shape[0]), folded.ravel() * 1e3,
-            bins=(len(phase) // 2, 240))
-        density = np.ma.masked_equal(np.ceil(np.log2(counts.T + 1)), 0)
-        axis.imshow(density, origin="lower", aspect="auto", cmap=pyplot.get_cmap("Blues", 8),
-                    vmin=0, vmax=8, interpolation="nearest",
-                    extent=(phase_edges[0], phase_edges[-1], current_edges[0], current_edges[-1]))
-        settled = [figures[f"l{level}_ma"] for level in range(4)]
-        for low, high in zip(settled, settled[1:]):
-            axis.axhline((low + high) / 2, color="tab:red", linestyle="--", linewidth=0.8)
-        axis.set_title(f"{corner}: eyes {figures['eye_lower_ui']:.3f}, {figures['eye_middle_ui']:.3f}, "
-                       f"{figures['eye_upper_ui']:.3f} UI", fontsize=9)
-        axis.set_xlabel("time after the latency (UI)")
-        axis.set_xlim(phase[0], phase[-1])
-        axis.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("VCSEL current (mA)")
-    figure.suptitle("PRBS7 at 2.5 Gbaud, codes 1010, extracted out_core", fontsize=10)
-    figure.tight_layout()
-    save_png(figure, path, description)
-    pyplot.close(figure)
-
-
-# views
-
-@dataclasses.dataclass
-class View:
-    title: str
-    judged: bool
-    cells: dict
-
-
-def extracted_view(config):
-    values = read_values(EXTRACTED)
-    cells = {}
-    for row in config.rows:
-        cells[row.name] = {corner: pick(row, corner, values, EXTRACTED, EXTRACTED / "report.json")
-                           for corner in config.corners}
-    return View("Extracted", True, cells)
-
-
-def schematic_view(config, records):
-    cells = {}
-    typical = config.processes["tt"]
-    for row in config.rows:
-        cells[row.name] = {}
-        for corner in config.corners:
-            name = f"sch_{row.bench}_{typical}_mismatch" if row.samples else f"sch_{row.bench}_{corner}"
-            folder = WORK / name
-            if row.bench not in config.benches or name not in records:
-                cells[row.name][corner] = Cell(None, 0, "no run")
-                continue
-            values = read_values(folder)
-            cells[row.name][corner] = pick(row, corner, values, folder, WORK / "logs" / f"{name}.log")
-    return View("Schematic", False, cells)
-
-
-def check_view_netlists(records):
-    for name in records:
-        netlists = WORK / name / "netlists"
-        extracted = netlists / "out_core.spice"
-        if name.startswith("sch_"):
-            if extracted.exists() or not (netlists / "out_core.schematic.spice").is_file():
-                raise DatasheetError(f"{relative(netlists)}: out_core is not the schematic")
-        elif "extracted by Magic" not in need(extracted).read_text().splitlines()[0]:
-            raise DatasheetError(f"{relative(extracted)}: out_core is not the extraction")
-
-
-def check_views_consistent(config, status, view):
-    """Check that the sign-off's own status agrees with the extracted figures read here."""
-    for row in config.rows:
-        text = status[row.name]
-        if text.startswith("not measured"):
-            continue
-        verdict = text.split()[0]
-        judged = [view.cells[row.name][corner] for corner in row.corners
-                  if not row.samples or corner == config.processes["tt"]]
-        if any(cell.value is None for cell in judged):
-            continue
-        missed = any(not meets(row, cell.value) for cell in judged)
-        if verdict != ("missed" if missed else "met"):
-            raise DatasheetError(f"row {row.name}: table.md says {text!r}, values.csv says "
-                                 f"{'missed' if missed else 'met'}")
+def plot_disable(pyplot, run, path, description):
+    time, current, vtx = run
+    figure, axis = pyplot.subplots(figsize=(10, 3.4))
+    axis.plot(time * 1e6, current * 1e3, color="tab:blue", linewidth=1.0, label="VCSEL current")
+    pin = axis.twinx()
+    pin.plot(time * 1e6, vtx, color="0.5", linewidth=0.8, linestyle="--")
+    pin.set_ylabel("tx_disable (V), dashed")
+    axis.set_ylabel("VCSEL current (mA)")
+    axis.set_title("tt, tx_disable taken high and back low", fontsize=9)
+    finish_axis(axis, "time (us)")
+    save_plot(pyplot, figure, path, description)
 
 
 # main
@@ -1133,9 +1127,56 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
     try:
         return build(arguments)
-    except (DatasheetError, eye.EyeError) as error:
+    except (DatasheetError, eye.EyeError, model.ModelError, readers.ReadError) as error:
         print(f"datasheet: FAILED: {error}", file=sys.stderr)
         return 1
+
+
+def provenance(config, state, note, records):
+    """Return the sentence and the commands that say where the specification's figures come from."""
+    commands = []
+    for name, record in records.items():
+        command = record["command"]
+        if not name.startswith("sch_"):
+            continue
+        if not name.endswith("_mismatch"):
+            for corner in config.corners:
+                command = command.replace(corner, "CORNER")
+        if command not in commands:
+            commands.append(command)
+    return (f"The figures come from {state}. The extracted columns come from {note} The schematic columns "
+            f"come from the commands below, with CORNER taken as each of {join_words(config.corners)}. The "
+            "generator checks that each extracted run simulated Magic's extraction of out_core and each "
+            "schematic run its schematic.\n\n" + "\n".join(f"    {command}" for command in commands))
+
+
+def startup_section(pyplot, config, description, run):
+    """Plot the start-up, and the disable once its bench is configured; return the section."""
+    tt = config.processes["tt"]
+    startups = read_runs(config, "powerup", "startup.txt", ("time", "ivcsel"),
+                         [(order, {"vanode_first": order}) for order, _ in SUPPLY_ORDERS])
+    plot_startup(pyplot, startups[tt], STARTUP_PNG,
+                 description + f" Run: {run}, spec/powerup/{tt}_vanode_first_*")
+    startup = section_startup(config, read_values(EXTRACTED), startups, STARTUP_PNG, run)
+    if "disable" not in config.benches:
+        return "Start-up", startup
+
+    # the disable bench's runs sit in the folder of its first row's settings
+    rows = bench_rows(config, "disable")
+    at = rows[0].at if rows else {}
+    disables = read_runs(config, "disable", "disable.txt", ("time", "ivcsel", "vtx"), [(0, at)])
+    plot_disable(pyplot, disables[tt][0], DISABLE_PNG,
+                 description + f" Run: {run}, spec/disable/{at_folder(tt, at)}")
+    return "Disable and start-up", section_disable(config, disables, at, DISABLE_PNG, run) + "\n" + startup
+
+
+def write_datasheet(state, sections):
+    text = [f"<!-- Generated by make datasheet ({GENERATOR}) from {state}. Edit the generator, "
+            "not this file. -->", "", "# blue-ladder datasheet", ""]
+    for title, body in sections:
+        text += [f"## {title}", "", body] if title else [body]
+    DATASHEET.write_text("\n".join(text).rstrip() + "\n")
+    progress(f"wrote {relative(DATASHEET)}")
 
 
 def build(arguments):
@@ -1143,167 +1184,56 @@ def build(arguments):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    config = load_config(CONFIG)
-    core_config = load_config(CORE_CONFIG)
+    config, core_config = load_config(CONFIG), load_config(CORE_CONFIG)
     pending = read_pending()
     commit, changed = git_state()
     WORK.mkdir(parents=True, exist_ok=True)
+    signoffs = take_signoffs(arguments.run)
+    records = take_sims(arguments, config)
 
-    # sign-off runs, copied out before the next run empties them
-    signoffs = {}
-    for name, source, target in ((CONFIG, SIGNOFF_DIR, EXTRACTED), (CORE_CONFIG, CORE_SIGNOFF_DIR, CORE)):
-        if arguments.run == "new":
-            signoffs[name] = signoff_run(name, source)
-        else:
-            progress(f"reusing {relative(source)}")
-            signoffs[name] = {"command": f"signoff run {name}", "reused": True}
-        copy_signoff(source, target, ["netlists/out_core.spice"])
-    if "extracted by Magic" not in need(EXTRACTED / "netlists" / "out_core.spice").read_text():
-        raise DatasheetError(f"{relative(SIGNOFF_DIR)}: the benches did not simulate the extraction")
-
-    # schematic runs and the level sweeps
-    if arguments.sims == "new":
-        records = run_jobs(sim_jobs(config, arguments.jobs), arguments.jobs)
-        RUNS_RECORD.write_text(json.dumps(records, indent=1) + "\n")
-    else:
-        progress(f"reusing the runs listed in {relative(RUNS_RECORD)}")
-        records = json.loads(need(RUNS_RECORD).read_text())
-    records = {record["name"]: record for record in records}
-    failed = [f"{name} exited {record['code']} (log build/datasheet/logs/{name}.log)"
-              for name, record in records.items() if record["code"] not in (0, 1)]
-    if failed:
-        raise DatasheetError("; ".join(failed))
-    check_view_netlists(records)
-
-    # figures of both views
-    status = read_table(EXTRACTED, config)
-    extracted = extracted_view(config)
-    check_views_consistent(config, status, extracted)
-    schematic = schematic_view(config, records)
-    views = [schematic, extracted]
-    missing = []
-    for view in views:
-        for row in config.rows:
-            if row.bench not in config.benches:
-                continue
-            for corner in row.corners:
-                if row.samples and corner != config.processes["tt"]:
-                    continue
-                cell = view.cells[row.name][corner]
-                if cell.value is None:
-                    missing.append(f"{view.title.lower()} {row.name} at {corner} ({cell.log})")
-
+    # figures of both views, the sweeps, the eyes and the power
+    views = read_views(config, records)
+    missing = missing_cells(config, views)
     sweeps = {"bias_code": read_sweep(WORK / "sweep_bias_code", "bias_code", "mod_code"),
               "mod_code": read_sweep(WORK / "sweep_mod_code", "mod_code", "bias_code")}
-
-    # eyes from the sign-off's waveforms
-    eyes = {}
-    for process in EYE_CORNERS:
-        corner = config.processes[process]
-        run = EXTRACTED / "spec" / "prbs" / corner
-        waveform = eye.read_waveform(need(run / "prbs.txt"))
-        figures = eye.measure(*waveform, config.corner_table[corner]["vdd"])
-        printed = read_printed(run / "post.log")
-        for name in (*eye.EYE_NAMES, "symbol_errors"):
-            if name not in printed or abs(printed[name] - figures[name]) > 1e-4:
-                raise DatasheetError(f"{relative(run / 'post.log')}: {name} is {printed.get(name)}, "
-                                     f"measured again {figures[name]}")
-        eyes[corner] = figures
-
-    # power from the prbs runs of both views
-    power = {"schematic": {}, "extracted": {}}
-    for corner in config.corners:
-        for view, run in (("schematic", WORK / f"sch_prbs_{corner}" / "spec" / "prbs" / corner),
-                          ("extracted", EXTRACTED / "spec" / "prbs" / corner)):
-            log = run / "post.log"
-            figures = read_printed(log) if log.is_file() else {}
-            for name in ("p18_mw", "i33_ma"):
-                if name not in figures:
-                    missing.append(f"{view} {name} at {corner} ({relative(log)})")
-            power[view][corner] = (figures, relative(log))
-
-    # provenance
-    state = f"commit {commit}"
-    if changed:
-        state += " with uncommitted changes to " + join_words(changed)
+    eyes = read_eyes(config)
+    power = read_power(config, missing)
+    state = f"commit {commit}" + (" with uncommitted changes to " + join_words(changed) if changed else "")
     notes = {name: signoff_note(folder, commit, record)
              for (name, record), folder in zip(signoffs.items(), (EXTRACTED, CORE))}
-    sim_commands = []
-    for name, record in records.items():
-        if not name.startswith("sch_"):
-            continue
-        command = record["command"]
-        if not name.endswith("_mismatch"):
-            for corner in config.corners:
-                command = command.replace(corner, "CORNER")
-        if command not in sim_commands:
-            sim_commands.append(command)
-    provenance = (
-        f"The figures come from {state}. The extracted columns come from {notes[CONFIG]} "
-        f"The schematic columns come from the commands below, "
-        f"with CORNER taken as each of {join_words(config.corners)}. The generator checks that each "
-        f"extracted run simulated Magic's extraction of out_core and each schematic run its "
-        f"schematic.\n\n"
-        + "\n".join(f"    {command}" for command in sim_commands)
-    )
 
+    # plots
+    tt = config.processes["tt"]
+    run = f"signoff run {CONFIG}"
     description = f"Generated by make datasheet ({GENERATOR}) from {state}."
     sweep_commands = [records[f"sweep_{swept}"]["command"] for swept in ("bias_code", "mod_code")]
     plot_levels(pyplot, sweeps, LEVELS_PNG, description + " Runs: " + "; ".join(sweep_commands))
-    plot_eyes(pyplot, eyes, EYES_PNG, description + f" Run: signoff run {CONFIG}, spec/prbs/*/prbs.txt")
-
-    # model, step response and start-up from the extracted sign-off
-    tt = config.processes["tt"]
-    model_run = EXTRACTED / "spec" / "model" / tt
-    model_figures = read_printed(model_run / "command.log")
-    for name in ("eye_error_ui", "fit_rms_error_pct", "jitter_sigma_ps"):
-        if name not in model_figures:
-            raise DatasheetError(f"{relative(model_run / 'command.log')}: no {name} printed")
-    try:
-        fitted = model.read_fit(model_run / "model_fit.json")
-    except model.ModelError as error:
-        raise DatasheetError(str(error)) from error
-    transitions = read_columns(model_run / "runs" / "transitions" / "transitions.txt",
-                               ("time", "ivcsel", "va", "vb"))
+    plot_eyes(pyplot, eyes, EYES_PNG, description + f" Run: {run}, spec/prbs/*/prbs.txt")
+    model_figures, fitted, transitions = read_model(config)
     plot_steps(pyplot, transitions, fitted, STEP_PNG,
-               description + f" Run: signoff run {CONFIG}, spec/model/{tt}/runs/transitions")
-    startups = {}
-    for order, label in ((0, "vdd first"), (1, "vanode first")):
-        folder = EXTRACTED / "spec" / "powerup" / f"{tt}_vanode_first_{order}"
-        startups[label] = read_columns(folder / "startup.txt", ("time", "ivcsel"))
-    plot_startup(pyplot, startups, STARTUP_PNG,
-                 description + f" Run: signoff run {CONFIG}, spec/powerup/{tt}_vanode_first_*")
+               description + f" Run: {run}, spec/model/{tt}/runs/transitions")
+    startup = startup_section(pyplot, config, description, run)
 
-    noise_rows = sorted((row for row in config.rows if row.bench == "noise"), key=lambda row: row.figure)
+    # sections
+    noise_rows = sorted(bench_rows(config, "noise"), key=lambda row: row.figure)
     power_row = next(row for row in config.rows if row.figure == "p18_mw")
     conditions, reference = read_conditions(config)
     sections = [
         ("", section_overview(read_ports(), conditions, reference, read_diagram())),
-        ("Specification", section_rows(config, views, pending, provenance)),
-        ("Level currents against the codes", section_levels(sweeps, LEVELS_PNG, sweep_commands,
-                                                                config.processes["tt"])),
-        ("Eye diagrams", section_eyes(eyes, EYES_PNG, f"signoff run {CONFIG}")),
-        ("Model", section_model(model_figures, fitted, f"signoff run {CONFIG}")),
-        ("Step response", section_step(fitted, STEP_PNG, f"signoff run {CONFIG}")),
+        ("Specification", section_rows(config, views, pending,
+                                       provenance(config, state, notes[CONFIG], records))),
+        ("Level currents against the codes", section_levels(sweeps, LEVELS_PNG, sweep_commands, tt)),
+        ("Eye diagrams", section_eyes(eyes, EYES_PNG, run)),
+        ("Model", section_model(model_figures, fitted, run)),
+        ("Step response", section_step(fitted, STEP_PNG, run)),
         ("Output noise", section_noise(config, views, noise_rows)),
         ("Power", section_power(config, power, power_row)),
-        ("Start-up", section_startup(config, read_values(EXTRACTED), STARTUP_PNG,
-                                     f"signoff run {CONFIG}")),
-        ("Layout", section_layout(read_draw_log(), read_core(core_config), LAYOUT_PNG,
-                                  notes[CORE_CONFIG])),
+        startup,
+        ("Layout", section_layout(read_draw_log(), read_core(core_config), LAYOUT_PNG, notes[CORE_CONFIG])),
         ("Open items", section_open(config, core_config, pending)),
     ]
     need(LAYOUT_PNG)
-
-    text = [f"<!-- Generated by make datasheet ({GENERATOR}) from {state}. Edit the generator, "
-            "not this file. -->", "", "# blue-ladder datasheet", ""]
-    for title, body in sections:
-        if title:
-            text += [f"## {title}", ""]
-        text.append(body)
-    DATASHEET.write_text("\n".join(text).rstrip() + "\n")
-    progress(f"wrote {relative(DATASHEET)}")
-
+    write_datasheet(state, sections)
     if missing:
         raise DatasheetError("no value for " + "; ".join(missing))
     return 0

@@ -5,6 +5,7 @@ import math
 import numpy as np
 from scipy.optimize import least_squares, minimize_scalar
 
+from blue_ladder import readers
 from blue_ladder.model import (LEVELS, TRANSITIONS, ModelError, progress, step_shape,
                                transition_key)
 from blue_ladder.stimulus import T0, UI, source_subckt
@@ -26,6 +27,7 @@ SHIFT_LIMIT = UI / 2
 FIT_EVALUATIONS = 300
 LEVEL_NAMES = tuple(f"l{level}_ma" for level in range(LEVELS))
 NOISE_NAMES = tuple(f"irms_l{level}_ua" for level in range(LEVELS))
+TRANSITION_COLUMNS = ("time", "ivcsel", "va", "vb")
 
 
 def transition_plan():
@@ -238,3 +240,17 @@ def level_list(figures, names, source):
     if missing:
         raise ModelError(f"no {', '.join(missing)} printed ({source})")
     return [figures[name] for name in names]
+
+
+def read_levels(folder, names):
+    """Return the figures of names that a levels or noise run printed in its log."""
+    log = folder / "run.log"
+    return level_list(readers.read_printed(log), names, f"see {log}")
+
+
+def read_transitions(path):
+    """Return time, VCSEL current and the pins A and B of the transitions run."""
+    try:
+        return readers.read_columns(path, TRANSITION_COLUMNS)
+    except readers.ReadError as error:
+        raise ModelError(str(error)) from error

@@ -100,35 +100,6 @@ def start(folder):
                             stderr=subprocess.STDOUT, env=dict(os.environ, HOME=str(folder)))
 
 
-def printed_figures(folder):
-    """Return the 'name = number' lines of a run's log."""
-    figures = {}
-    for line in (folder / "run.log").read_text(errors="replace").splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures
-
-
-def read_columns(path, names):
-    """Return the columns of a wrdata file with a header line, failing on anything else."""
-    if not path.is_file():
-        raise ModelError(f"{path}: the run wrote no waveform")
-    try:
-        data = np.loadtxt(path, skiprows=1)
-    except ValueError as error:
-        raise ModelError(f"{path}: unparsable waveform ({error})") from error
-    header = path.read_text().split("\n", 1)[0].split()
-    if tuple(header) != names or data.ndim != 2 or data.shape[1] != len(names):
-        raise ModelError(f"{path}: columns {' '.join(header)!r}, expected {' '.join(names)!r}")
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: non-finite values")
-    return data.T
-
-
 def simulate(settings):
     """Run the transistor decks side by side and return their folders."""
     directory = pathlib.Path(settings["SIGNOFF_DIR"]) / "runs"
@@ -184,13 +155,10 @@ def simulate(settings):
 
 def build_fit(runs, vdd, vanode, dvdd, dvanode):
     """Return the fit file's contents from the transistor runs."""
-    levels = {name: fit.level_list(printed_figures(runs[name]), fit.LEVEL_NAMES,
-                                   f"see {runs[name] / 'run.log'}")
+    levels = {name: fit.read_levels(runs[name], fit.LEVEL_NAMES)
               for name in ("levels", "levels_vdd", "levels_vanode")}
-    noise = fit.level_list(printed_figures(runs["noise"]), fit.NOISE_NAMES,
-                           f"see {runs['noise'] / 'run.log'}")
-    time, current, va, vb = read_columns(runs["transitions"] / "transitions.txt",
-                                         ("time", "ivcsel", "va", "vb"))
+    noise = fit.read_levels(runs["noise"], fit.NOISE_NAMES)
+    time, current, va, vb = fit.read_transitions(runs["transitions"] / "transitions.txt")
     shapes, pin_delay = fit.fit_transitions(time, current, va, vb)
     return {
         "format": model.FORMAT,
