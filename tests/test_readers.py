@@ -81,6 +81,11 @@ def test_readers_sit_below_the_fit_and_the_benches():
     assert "blue_ladder.readers" in imported("fit")
 
 
+def test_datasheet_runs_sit_below_the_generator():
+    assert not any(name.startswith("blue_ladder.datasheet") for name in imported("datasheet_runs"))
+    assert "blue_ladder.datasheet_runs" in imported("datasheet")
+
+
 def test_pin_table_follows_the_top_level(tmp_path, monkeypatch):
     netlist = tmp_path / "blue_ladder.spice"
     monkeypatch.setattr(datasheet, "TOP_NETLIST", netlist)
