@@ -31,7 +31,7 @@ rsbp sbp inb_p 50
 rsbn sbn inb_n 50
 
 * buffers, encoder and converters as in the top level
-xfe ina_p ina_n inb_p inb_n onb_x onb_y onb_z vbn vdd 0 input_chain
+xfe ina_p ina_n inb_p inb_n onb_x onb_y onb_z vbn vdd 0 vdd 0 input_chain
 cwonbx onb_x 0 10f
 cwonby onb_y 0 10f
 cwonbz onb_z 0 10f

@@ -29,6 +29,9 @@ lwire_cathode cathode cathode_wire 1n
 rwire_cathode cathode_wire out 0.785
 cpad out 0 150f
 
+* transmitter enabled
+vtxdisable tx_disable 0 0
+
 * driver
 xdut ina_p ina_n inb_p inb_n bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3
-+ iref out vanode vdd 0 vssm blue_ladder
++ iref tx_disable out vanode vdd 0 vssm blue_ladder

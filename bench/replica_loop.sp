@@ -12,10 +12,10 @@ vreturn vssm 0 0
 * code pins
 .include codes.spice
 
-xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vcasc vbn vanode vdd 0 bias_dac
+xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vcasc vbn vanode vdd 0 vdd 0 bias_dac
 
 * loop broken at vg_fol: DC closes through the choke, AC enters through the coupling cap
-xota vg_mod vrep vg_fol_ota vbn vdd 0 drv_ref
+xota vg_mod vrep vg_fol_ota vbn vdd 0 vdd 0 drv_ref
 lbreak vg_fol_ota vg_fol 1g
 cbreak vg_fol inject 1k
 vinject inject 0 dc 0 ac 1

@@ -162,8 +162,72 @@ def model_texts():
     return texts
 
 
+DISABLE_LEVEL = 16e-3
+DISABLE_EVENTS = {"first_release": 0.2e-6, "hold": 3.0e-6, "assertion": 12e-6, "release": 14e-6, "end": 24e-6}
+DISABLE_RAMP = 1e-6
+DISABLE_FALL = 100e-9
+DISABLE_VCASC = 1.48
+
+
+def disable_waveform(first_peak=1.0, second_peak=1.0, vcasc_lag=0.0):
+    """Return the columns of a disable run with linear ramps and triangular overshoots.
+
+    After each release the current ramps from zero to the level in 1 us, then rises to peak
+    times the level over 50 ns and returns to the level over another 50 ns. It falls to zero in
+    100 ns after the assertion. vcasc sits vcasc_lag under its settled value at the first
+    release of the hold.
+    """
+    events = DISABLE_EVENTS
+    times, currents = [0.0], [0.0]
+    for start, peak in ((events["hold"], first_peak), (events["release"], second_peak)):
+        top = start + DISABLE_RAMP
+        times += [start, top, top + 50e-9, top + 100e-9]
+        currents += [0.0, DISABLE_LEVEL, peak * DISABLE_LEVEL, DISABLE_LEVEL]
+        if start == events["hold"]:
+            times += [events["assertion"], events["assertion"] + DISABLE_FALL]
+            currents += [DISABLE_LEVEL, 0.0]
+    times.append(events["end"])
+    currents.append(DISABLE_LEVEL)
+    pin_times = [0.0, events["first_release"], events["first_release"] + 10e-9, events["assertion"],
+                 events["assertion"] + 10e-9, events["release"], events["release"] + 10e-9, events["end"]]
+    enable_times = [0.0, events["hold"], events["hold"] + 1e-9, events["assertion"], events["assertion"] + 1e-9,
+                    events["release"], events["release"] + 1e-9, events["end"]]
+    time = np.unique(np.concatenate((times, pin_times, enable_times, np.linspace(0.0, events["end"], 481))))
+    ivcsel = np.interp(time, times, currents)
+    vtx = np.interp(time, pin_times, [1.8, 1.8, 0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+    ven = np.interp(time, enable_times, [0.0, 0.0, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8])
+    vcasc = np.where(time < events["hold"] + 0.5e-6, DISABLE_VCASC - vcasc_lag, DISABLE_VCASC)
+    ivdd = np.where(vtx > 0.9, 130e-6, 10e-3)
+    return time, ivcsel, vtx, ven, vcasc, ivdd
+
+
+def disable_text(columns, names=("time", "ivcsel", "vtx", "ven", "vcasc", "ivdd")):
+    lines = [" " + "".join(f"{name:<18s}" for name in names)]
+    for row in zip(*columns):
+        lines.append(" " + " ".join(f"{value:.10e}" for value in row))
+    return "\n".join(lines + [NOTE]) + "\n"
+
+
+def disable_texts():
+    """Return the waveform files of the disable tests by name."""
+    texts = {
+        "disable_first_peak.txt": disable_text(disable_waveform(first_peak=1.2, second_peak=1.02, vcasc_lag=0.08)),
+        "disable_second_peak.txt": disable_text(disable_waveform(first_peak=1.05, second_peak=1.15)),
+    }
+    whole = texts["disable_first_peak.txt"].splitlines(keepends=True)
+    texts["disable_truncated.txt"] = "".join(whole[:len(whole) // 2]) + whole[len(whole) // 2][:25] + "\n"
+    row = len(whole) // 3
+    texts["disable_garbled.txt"] = "".join(whole[:row]) + " 4.0e-06 nan 0.0 1.8 1.48 1e-2\n" + "".join(whole[row + 1:])
+    time, ivcsel, vtx, ven, vcasc, ivdd = disable_waveform()
+    texts["disable_no_assertion.txt"] = disable_text((time, ivcsel, np.where(time < 1e-6, 1.8, 0.0), ven, vcasc, ivdd))
+    return texts
+
+
 def main():
     CASES.mkdir(parents=True, exist_ok=True)
+    for name, text in disable_texts().items():
+        (CASES / name).write_text(text)
+        print(f"wrote {CASES / name} ({len(text)} bytes)", file=sys.stderr)
     for name, text in model_texts().items():
         (CASES / name).write_text(text)
         print(f"wrote {CASES / name} ({len(text)} bytes)", file=sys.stderr)

@@ -1,7 +1,7 @@
 * blue_ladder top level
 
 * input buffers, thermometer encoder and converters, shared with the front_end bench
-.subckt input_chain ina_p ina_n inb_p inb_n onb_x onb_y onb_z vbn vdd vss
+.subckt input_chain ina_p ina_n inb_p inb_n onb_x onb_y onb_z vbn en dis vdd vss
 * buffers
 xbufa ina_p ina_n a_p a_n vbn vdd vss mcml_buf
 xbufb inb_p inb_n b_p b_n vbn vdd vss mcml_buf
@@ -16,9 +16,9 @@ xgatey vss vdd a_p a_n y_p y_n vbn vdd vss mcml_gate
 xgatez a_n a_p b_p b_n z_n z_p vbn vdd vss mcml_gate
 
 * converters
-xconvx x_p x_n on_x onb_x vbn vdd vss cml2cmos
-xconvy y_p y_n on_y onb_y vbn vdd vss cml2cmos
-xconvz z_p z_n on_z onb_z vbn vdd vss cml2cmos
+xconvx x_p x_n on_x onb_x vbn en dis vdd vss cml2cmos
+xconvy y_p y_n on_y onb_y vbn en dis vdd vss cml2cmos
+xconvz z_p z_n on_z onb_z vbn en dis vdd vss cml2cmos
 
 * estimated wire loads, about 50 um of metal 2 between cells
 cw_ap a_p vss 10f
@@ -37,10 +37,10 @@ cw_onz on_z vss 10f
 .ends input_chain
 
 .subckt blue_ladder ina_p ina_n inb_p inb_n bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3
-+ iref out vanode vdd vss vssm
++ iref tx_disable out vanode vdd vss vssm
 
 * input buffers, thermometer encoder and converters
-xinput ina_p ina_n inb_p inb_n onb_x onb_y onb_z vbn vdd vss input_chain
+xinput ina_p ina_n inb_p inb_n onb_x onb_y onb_z vbn en dis vdd vss input_chain
 
 * drive inverters
 xdrivex onb_x vdrv_x gate_x vbn vdd vss drive_inv
@@ -52,10 +52,13 @@ xcore gate_x gate_y gate_z vdrv_x vdrv_y vdrv_z vg_fol vrep vg_bias vcasc vbn ou
 xcoredecap vdrv_x vdrv_y vdrv_z vg_bias vcasc vss core_decap
 
 * follower reference loop
-xref vg_mod vrep vg_fol vbn vdd vss drv_ref
+xref vg_mod vrep vg_fol vbn en dis vdd vss drv_ref
 
 * bias and code mirrors
-xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vcasc vbn vanode vdd vss bias_dac
+xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vcasc vbn vanode en dis vdd vss bias_dac
+
+* disable input and power-on hold
+xhold tx_disable iref vcasc en dis vdd vss tx_hold
 
 * anode rail decoupling
 xdecap vanode vss anode_decap

@@ -9,8 +9,10 @@ C {devices/ipin.sym} -300 -180 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -300 -160 0 0 {name=p3 lab=on}
 C {devices/opin.sym} -300 -140 0 0 {name=p4 lab=onb}
 C {devices/ipin.sym} -300 -120 0 0 {name=p5 lab=vbn}
-C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -300 -80 0 0 {name=p7 lab=vss}
+C {devices/ipin.sym} -300 -110 0 0 {name=p8 lab=en}
+C {devices/ipin.sym} -300 -100 0 0 {name=p9 lab=dis}
+C {devices/iopin.sym} -300 -90 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -300 -70 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.69 L=20.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=inp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=inps}
@@ -18,7 +20,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
 T {divider top, k 0.8 keeps the tail 80 mV above Vdsat at ss} 40 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 250 0 0 0 {name=R2 W=0.69 L=83.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 250 -30 0 0 {name=l4 lab=inps}
-C {devices/lab_pin.sym} 250 30 0 0 {name=l5 lab=vss}
+C {devices/lab_pin.sym} 250 30 0 0 {name=l5 lab=dvs}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l6 lab=vss}
 T {divider bottom} 290 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=R3 W=0.69 L=20.8 model=res_high_po spiceprefix=X mult=1}
@@ -28,7 +30,7 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l9 lab=vss}
 T {divider top, k 0.8 keeps the tail 80 mV above Vdsat at ss} 540 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 750 0 0 0 {name=R4 W=0.69 L=83.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 750 -30 0 0 {name=l10 lab=inns}
-C {devices/lab_pin.sym} 750 30 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 750 30 0 0 {name=l11 lab=dvs}
 C {devices/lab_pin.sym} 730 0 0 0 {name=l12 lab=vss}
 T {divider bottom} 790 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
@@ -137,3 +139,15 @@ C {devices/lab_pin.sym} 480 1000 0 0 {name=l78 lab=on}
 C {devices/lab_pin.sym} 520 1030 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 520 1000 0 0 {name=l80 lab=vss}
 T {drives onb} 540 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=Mdv L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l81 lab=dvs}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l82 lab=en}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l84 lab=vss}
+T {divider foot, off while disabled; 0.3 kohm against the 38 kohm leg} 1240 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=Mhold L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1170 0 0 {name=l85 lab=o}
+C {devices/lab_pin.sym} 1480 1200 0 0 {name=l86 lab=dis}
+C {devices/lab_pin.sym} 1520 1230 0 0 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 1520 1200 0 0 {name=l88 lab=vss}
+T {holds the bit low while the tail is off} 1540 1140 0 0 0.2 0.2 {}

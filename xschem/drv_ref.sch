@@ -8,8 +8,10 @@ C {devices/ipin.sym} -400 -780 0 0 {name=p1 lab=vg_mod}
 C {devices/ipin.sym} -400 -760 0 0 {name=p2 lab=vrep}
 C {devices/opin.sym} -400 -740 0 0 {name=p3 lab=vg_fol}
 C {devices/ipin.sym} -400 -720 0 0 {name=p4 lab=vbn}
-C {devices/iopin.sym} -400 -700 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -400 -680 0 0 {name=p6 lab=vss}
+C {devices/ipin.sym} -400 -710 0 0 {name=p7 lab=en}
+C {devices/ipin.sym} -400 -700 0 0 {name=p8 lab=dis}
+C {devices/iopin.sym} -400 -690 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -400 -670 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MT L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l1 lab=tail}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l2 lab=vbn}
@@ -79,3 +81,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 100 0 0 {name=CC model=cap_mim_m3_1 W=22 
 C {devices/lab_pin.sym} 1800 70 0 0 {name=l44 lab=nz}
 C {devices/lab_pin.sym} 1800 130 0 0 {name=l45 lab=n1}
 T {Miller cap, about 1 pF} 1840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 700 0 0 {name=MHN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 730 0 0 {name=l46 lab=n1}
+C {devices/lab_pin.sym} 2180 700 0 0 {name=l47 lab=en}
+C {devices/lab_pin.sym} 2220 670 0 0 {name=l48 lab=vdd}
+C {devices/lab_pin.sym} 2220 700 0 0 {name=l49 lab=vdd}
+T {output stage off while disabled} 2240 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 700 0 0 {name=MHF L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 670 0 0 {name=l50 lab=vg_fol}
+C {devices/lab_pin.sym} 2480 700 0 0 {name=l51 lab=dis}
+C {devices/lab_pin.sym} 2520 730 0 0 {name=l52 lab=vss}
+C {devices/lab_pin.sym} 2520 700 0 0 {name=l53 lab=vss}
+T {follower gates at vss, so vdrv is not charged while disabled} 2540 640 0 0 0.2 0.2 {}

@@ -1,0 +1,43 @@
+blue_ladder disable and release
+.include ../spice/blue_ladder.spice
+.include harness.spice
+.param bias_code=10 mod_code=10
+
+* top symbol held, AB = 10, 50 ohm legs
+vhigh input_high 0 {vdd}
+va_p input_high sa_p 0
+va_n input_high sa_n 0.4
+vb_p input_high sb_p 0.4
+vb_n input_high sb_n 0
+rsa_p sa_p ina_p 50
+rsa_n sa_n ina_n 50
+rsb_p sb_p inb_p 50
+rsb_n sb_n inb_n 50
+
+.save i(vknee) i(vsupply) tx_disable xdut.en xdut.vcasc
+
+.control
+set num_threads=1
+option method=gear
+
+* pin and anode rail
+* tx_disable falls at 0.2 us, before the anode rail rises at 2 us, so that the first release is
+* the power-on hold's own. It rises at 12 us and falls again at 14 us, 10 ns edges.
+let vdd_final = @vsupply[dc]
+let vanode_final = @vanodesupply[dc]
+alter @vanodesupply[pwl] = [ 0 0 2u 0 2.1u $&vanode_final ]
+alter @vtxdisable[pwl] = [ 0 $&vdd_final 0.2u $&vdd_final 0.21u 0 12u 0 12.01u $&vdd_final 14u $&vdd_final 14.01u 0 ]
+
+tran 1n 24u 0 5n
+
+* write the waveform for the post script and the datasheet
+let ivcsel = i(vknee)
+let vtx = v(tx_disable)
+let ven = v(xdut.en)
+let vcasc = v(xdut.vcasc)
+let ivdd = -i(vsupply)
+set wr_singlescale
+set wr_vecnames
+wrdata disable.txt ivcsel vtx ven vcasc ivdd
+.endc
+.end
