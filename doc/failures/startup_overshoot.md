@@ -1,6 +1,6 @@
 # VCSEL current overshoot at start-up
 
-The powerup bench shows the driver settling within 3.5 us in both supply orders at every corner, but the VCSEL current passes well above its settled top-symbol level on the way (`signoff run signoff/blue_ladder.toml`, powerup bench, extracted core):
+The powerup bench showed the driver settling within 3.5 us in both supply orders at every corner, but the VCSEL current passed well above its settled top-symbol level on the way (`signoff run signoff/blue_ladder.toml`, powerup bench, extracted core, before the power-on hold):
 
 | Corner | vdd first | vanode first | Settled |
 |---|---|---|---|
@@ -10,8 +10,10 @@ The powerup bench shows the driver settling within 3.5 us in both supply orders 
 
 ## Cause
 
-In the tt run with vdd first, vg_bias sits at 1.73 to 1.79 V while vanode is off. After vanode rises at 2.2 us, vcasc follows its RC in bias_dac and reaches 0.86 V at 3.4 us, when the current jumps: the bias-split devices conduct at a gate voltage near vdd until vg_bias falls back to its operating point of 0.83 V, over the next 1.5 us. With vanode first the spike is about 0.1 us wide; its cause was not traced.
+With vdd first, vg_bias sat at 1.73 to 1.79 V while vanode was off, since the bias reference stack cannot conduct without its cascode. After vanode rose, vcasc followed its RC in bias_dac, and the bias-split devices conducted at a gate voltage near vdd until vg_bias fell back to its operating point of 0.83 V, over about 1.5 us. The vcasc generator drew its replica current through copies gated by vg_bias and vg_mod, so it could not be kept up while those lines were held low.
 
-## Status
+## Fix
 
-No row of the specification bounds the current during start-up, and no fix has been tried. A system that powers the VCSEL rail last, or enables it after 5 us, avoids the peak. A fix in the circuit would clamp vg_bias while vanode is low, or discharge it when the cascodes have no headroom.
+The vcasc generator now takes its replica current (130 uA) and its follower sink (250 uA) from cascoded copies of the iref diode, independent of the mirror lines and the codes. tx_hold holds the internal disable until vdd is up and vcasc has passed a reference 90 to 140 mV under its working value, then waits 0.3 to 0.6 us. While disabled, the PMOS master of bias_dac is opened and its gates pulled to vdd, and vg_bias, vg_mod, vbn and their diode nodes are held at vss. On release the master's 50 uA slews the PMOS gates down, so the mirror lines rise at a rate that the reference sets and the current approaches its level from below.
+
+The same powerup bench, on the schematic of every cell but out_core, now reads a peak of 1.037, 1.032 and 1.032 times the settled level at tt, ss and ff in both orders (`signoff sim signoff/blue_ladder.toml powerup --corner CORNER`), held by the project row startup_peak (at most 1.1).
