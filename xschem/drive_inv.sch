@@ -44,48 +44,35 @@ C {devices/lab_pin.sym} 620 -330 0 0 {name=l21 lab=drive_h}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l23 lab=nh1}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=Mw0p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=Mdelayp L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -430 0 0 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 920 -370 0 0 {name=l26 lab=nw0}
+C {devices/lab_pin.sym} 920 -370 0 0 {name=l26 lab=nw2}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l27 lab=nh1}
 C {devices/lab_pin.sym} 920 -400 0 0 {name=l28 lab=vdd}
-T {delay line, three minimum stages} 940 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=Mw0n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -330 0 0 {name=l29 lab=nw0}
+T {delay, one inverter into a heavy load: nw2 rises slowly, so its edge lifts drive_b by only a few millivolts} 940 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=Mdelayn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -330 0 0 {name=l29 lab=nw2}
 C {devices/lab_pin.sym} 920 -270 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l31 lab=nh1}
 C {devices/lab_pin.sym} 920 -300 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=Mw1p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -430 0 0 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 1220 -370 0 0 {name=l34 lab=nw1}
-C {devices/lab_pin.sym} 1180 -400 0 0 {name=l35 lab=nw0}
-C {devices/lab_pin.sym} 1220 -400 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=Mw1n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -330 0 0 {name=l37 lab=nw1}
-C {devices/lab_pin.sym} 1220 -270 0 0 {name=l38 lab=vss}
-C {devices/lab_pin.sym} 1180 -300 0 0 {name=l39 lab=nw0}
-C {devices/lab_pin.sym} 1220 -300 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=Mw2p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -430 0 0 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 1520 -370 0 0 {name=l42 lab=nw2}
-C {devices/lab_pin.sym} 1480 -400 0 0 {name=l43 lab=nw1}
-C {devices/lab_pin.sym} 1520 -400 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=Mw2n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -330 0 0 {name=l45 lab=nw2}
-C {devices/lab_pin.sym} 1520 -270 0 0 {name=l46 lab=vss}
-C {devices/lab_pin.sym} 1480 -300 0 0 {name=l47 lab=nw1}
-C {devices/lab_pin.sym} 1520 -300 0 0 {name=l48 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=Mdelaycap L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -330 0 0 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 1220 -270 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=l35 lab=nw2}
+C {devices/lab_pin.sym} 1220 -300 0 0 {name=l36 lab=vss}
+T {MOS load of about 17 fF with nw2 high: sets the delay with the NAND and NOR gates, and takes the kick of nh1 at turn-off} 1240 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Mnandpa L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l50 lab=drive_b}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l51 lab=xon}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l52 lab=vdd}
-T {NAND: sink on from the start of turn-off until the delay line has seen turn-on} 40 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mnandpb L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {NAND: sink on from the start of turn-off until the delay has seen turn-on} 40 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mnandpb L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l54 lab=drive_b}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l55 lab=nw2}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l56 lab=vdd}
+T {24 um, so that it holds drive_b at vdd while xon and the modulation gate rise} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mnandna L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l57 lab=drive_b}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l58 lab=nand_mid}
@@ -101,7 +88,7 @@ C {devices/lab_pin.sym} 520 -130 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 520 -70 0 0 {name=l66 lab=nor_mid}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l67 lab=xon}
 C {devices/lab_pin.sym} 520 -100 0 0 {name=l68 lab=vdd}
-T {NOR: strong pull-down once the delay line has seen turn-off} 540 -120 0 0 0.2 0.2 {}
+T {NOR: strong pull-down once the delay has seen turn-off} 540 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=Mnorpb L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l69 lab=nor_mid}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l70 lab=drive_s}
@@ -123,12 +110,12 @@ C {devices/lab_pin.sym} 20 430 0 0 {name=l82 lab=gate}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l83 lab=drive_b}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l84 lab=vdrv}
 T {pull-up, lvt with its well on vdrv, lands the gate on vdrv after the sink lets go} 40 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=Msinksw L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=Msinksw L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l85 lab=gate}
 C {devices/lab_pin.sym} 20 580 0 0 {name=l86 lab=sink}
 C {devices/lab_pin.sym} -20 550 0 0 {name=l87 lab=drive_b}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l88 lab=vss}
-T {sink switch} 40 530 0 0 0.2 0.2 {}
+T {sink switch, 1 um for 50 uA: its channel rides up with the gate at turn-on and couples into drive_b} 40 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=Msink L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l89 lab=sink}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l90 lab=vss}
