@@ -43,11 +43,10 @@ vorder order 0 {vanode_first}
 + xdut.xdac.n2 xdut.xdac.nb xdut.xdac.ni xdut.xdac.nk xdut.xdac.nm xdut.xdac.nrg
 + xdut.xdac.pa xdut.xdac.pc xdut.xdac.sb xdut.xdac.sm xdut.xdac.sr xdut.xdac.vbn_d
 + xdut.xdac.x2c xdut.xdrivex.drive_b xdut.xdrivex.drive_h xdut.xdrivex.drive_s xdut.xdrivex.nand_mid xdut.xdrivex.nh1
-+ xdut.xdrivex.nor_mid xdut.xdrivex.nw0 xdut.xdrivex.nw1 xdut.xdrivex.nw2 xdut.xdrivex.sink xdut.xdrivex.xon
-+ xdut.xdrivey.drive_b xdut.xdrivey.drive_h xdut.xdrivey.drive_s xdut.xdrivey.nand_mid xdut.xdrivey.nh1 xdut.xdrivey.nor_mid
-+ xdut.xdrivey.nw0 xdut.xdrivey.nw1 xdut.xdrivey.nw2 xdut.xdrivey.sink xdut.xdrivey.xon xdut.xdrivez.drive_b
-+ xdut.xdrivez.drive_h xdut.xdrivez.drive_s xdut.xdrivez.nand_mid xdut.xdrivez.nh1 xdut.xdrivez.nor_mid xdut.xdrivez.nw0
-+ xdut.xdrivez.nw1 xdut.xdrivez.nw2 xdut.xdrivez.sink xdut.xdrivez.xon xdut.xhold.casc_ok xdut.xhold.casc_ready
++ xdut.xdrivex.nor_mid xdut.xdrivex.nw2 xdut.xdrivex.sink xdut.xdrivex.xon xdut.xdrivey.drive_b xdut.xdrivey.drive_h
++ xdut.xdrivey.drive_s xdut.xdrivey.nand_mid xdut.xdrivey.nh1 xdut.xdrivey.nor_mid xdut.xdrivey.nw2 xdut.xdrivey.sink
++ xdut.xdrivey.xon xdut.xdrivez.drive_b xdut.xdrivez.drive_h xdut.xdrivez.drive_s xdut.xdrivez.nand_mid xdut.xdrivez.nh1
++ xdut.xdrivez.nor_mid xdut.xdrivez.nw2 xdut.xdrivez.sink xdut.xdrivez.xon xdut.xhold.casc_ok xdut.xhold.casc_ready
 + xdut.xhold.compare xdut.xhold.mirror xdut.xhold.nand_a xdut.xhold.nand_b xdut.xhold.ref_bias xdut.xhold.ref_mid
 + xdut.xhold.ref_tap xdut.xhold.sense xdut.xhold.settle xdut.xhold.settle_sink xdut.xhold.tail xdut.xhold.tail_mid
 + xdut.xhold.tx_enable xdut.xhold.vcasc_ref xdut.xhold.vdd_low xdut.xhold.vdd_ok xdut.xinput.a_n xdut.xinput.a_p
