@@ -2,9 +2,7 @@
 
 import argparse
 import collections
-import csv
 import fnmatch
-import functools
 import io
 import json
 import math
@@ -13,13 +11,13 @@ import sys
 
 import numpy as np
 
-from blue_ladder import eye, model, readers
+from blue_ladder import disable, eye, model, readers
 from blue_ladder import fit as model_fit
 from blue_ladder.datasheet_runs import (CONFIG, CORE, CORE_CONFIG, EXTRACTED, ROOT, SWEEP_CODES, SWEEP_HOLD,
                                         WORK, DatasheetError, bench_rows, check_printed, check_status, git_state,
                                         join_words, load_config, meets, missing_cells, need, progress, provenance,
-                                        read_printed, read_table, relative, signoff_note, take_signoffs,
-                                        take_sims)
+                                        read_printed, read_table, read_values, relative, signoff_note,
+                                        take_signoffs, take_sims)
 
 PENDING = ROOT / "signoff" / "pending"
 README = ROOT / "README.md"
@@ -39,6 +37,14 @@ SUPPLY_ORDERS = ((0, "vdd first"), (1, "vanode first"))
 EYE_CORNERS = ("tt", "ss")
 PROCESSES = ("tt", "ss", "ff")
 PNG_LIMIT = 60_000
+
+# what the disable bench prints, with the unit and heading of each column
+DISABLE_COLUMNS = (("level_ma", "mA", "Settled level"), ("off_time_us", "us", "Disable time"),
+                   ("disabled_vcsel_ua", "uA", "Disabled VCSEL current"),
+                   ("disabled_vdd_ua", "uA", "Disabled vdd current"),
+                   ("release_peak_ratio", "", "Peak after the releases over the level"),
+                   ("on_time_us", "us", "Enable time"), ("vcasc_release_mv", "mV", "vcasc at the releases"),
+                   ("hold_release_us", "us", "Hold release after the first fall"))
 
 # nominal code laws, drawn beside the sweep
 BIAS_MA = (6.0, 0.4)
@@ -62,10 +68,6 @@ PORTS = {
     "vssm": ("ground", "0 V", "modulation return of the output slices, taken to ground apart from vss"),
 }
 
-# ports that the pin table leaves out while the top level does not have them
-OPTIONAL_PORTS = {"tx_disable"}
-
-Value = collections.namedtuple("Value", "where value")
 Cell = collections.namedtuple("Cell", "value count log")
 View = collections.namedtuple("View", "title judged cells")
 
@@ -108,28 +110,6 @@ def short_reason(reason):
 
 
 # tables
-
-@functools.cache
-def read_values(folder):
-    path = need(folder / "spec" / "values.csv")
-    values = {}
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != ["row", "where", "value", "unit", "netlist"]:
-            raise DatasheetError(f"{relative(path)}: unexpected header {header}")
-        for number, fields in enumerate(reader, 2):
-            if len(fields) != 5:
-                raise DatasheetError(f"{relative(path)}:{number}: expected 5 fields, found {len(fields)}")
-            try:
-                value = float(fields[2])
-            except ValueError:
-                raise DatasheetError(f"{relative(path)}:{number}: value {fields[2]!r} is not a number")
-            if not math.isfinite(value):
-                raise DatasheetError(f"{relative(path)}:{number}: value {fields[2]!r} is not finite")
-            values.setdefault(fields[0], []).append(Value(fields[1], value))
-    return values
-
 
 def worst(row, values):
     def margin(item):
@@ -211,9 +191,8 @@ def read_ports():
     for name, entry in PORTS.items():
         bus = re.fullmatch(r"(\w+)_0 to \1_3", name)
         pins = [f"{bus.group(1)}_{bit}" for bit in range(4)] if bus else [name]
-        if name not in OPTIONAL_PORTS or set(pins) & set(ports):
-            entries[name] = entry
-            listed += pins
+        entries[name] = entry
+        listed += pins
     if sorted(ports) != sorted(listed):
         raise DatasheetError(f"{relative(TOP_NETLIST)}: ports {' '.join(ports)} differ from the pin "
                              f"table ({' '.join(listed)}), which PORTS in {GENERATOR} holds")
@@ -286,6 +265,18 @@ def read_power(config, missing):
     return power
 
 
+def read_post(config, bench, at, names, missing):
+    """Return the figures that a bench's post script printed in the extracted sign-off, by corner."""
+    printed = {}
+    for corner in config.corners:
+        log = run_folder(bench, corner, at) / "post.log"
+        figures = read_printed(log) if log.is_file() else {}
+        missing += [f"extracted {name} at {corner} ({relative(log)})"
+                    for name in names if name not in figures]
+        printed[corner] = (figures, relative(log))
+    return printed
+
+
 def read_model(config):
     run = run_folder("model", config.processes["tt"])
     figures = read_printed(run / "command.log")
@@ -342,16 +333,6 @@ def read_core(core_config):
             "out_parts": sorted(parts.items(), key=lambda item: -item[1]),
             "devices": sum(1 for line in netlist if line.startswith("X")),
             "capacitors": sum(1 for line in netlist if line.startswith("C"))}
-
-
-def disable_figures(time, current, vtx, vdd, path):
-    """Return the VCSEL current before tx_disable rises, at its fall, highest after it and at the end."""
-    high = vtx > vdd / 2
-    rise = int(np.argmax(high))
-    fall = rise + int(np.argmax(~high[rise:]))
-    if rise == 0 or not high[rise] or high[fall]:
-        raise DatasheetError(f"{relative(path)}: tx_disable does not rise and fall through {vdd / 2:g} V")
-    return current[rise - 1], current[fall - 1], current[fall:].max(), current[-1]
 
 
 # sections
@@ -474,6 +455,36 @@ def section_eyes(eyes, picture, command):
     ])
 
 
+def step_ratio(levels):
+    steps = np.diff(levels)
+    return steps.min() / steps.max()
+
+
+def section_mid_levels(config, printed, settled, command):
+    rows = []
+    for corner in config.corners:
+        figures, log = printed[corner]
+        levels = [figures.get(name) for name in model_fit.LEVEL_NAMES]
+        cell = settled[corner]
+        rows.append([corner, *(f"no value ({log})" if level is None else f"{level:.3f} mA" for level in levels),
+                     "no value" if None in levels else f"{step_ratio(levels):.3f}",
+                     f"no value ({cell.log})" if cell.value is None else f"{cell.value:.3f}"])
+    return "\n".join([
+        "The prbs bench's eye measurement also prints a mid-symbol current for each level: the median "
+        "VCSEL current over the half UI about the boundary of two consecutive symbols at that level in "
+        "the PRBS7 run. The levels bench holds each level for 5 ns and averages its last 0.5 ns. The "
+        "table gives the four PRBS levels and the smallest step over the largest of each bench, from the "
+        f"extracted sign-off (`{command}`).",
+        "",
+        *table(("Corner", *(f"PRBS level {level}" for level in range(4)), "PRBS step ratio",
+                "Settled step ratio"), rows),
+        "",
+        "The two ratios differ because a PRBS level has at most two symbols to settle, and at ss the "
+        "top step has not settled within a symbol.",
+        "",
+    ])
+
+
 def section_noise(config, views, rows):
     header = ["Level"] + [f"{view.title} {label}" for view in views for label in labels(config)]
     cells = [[str(level)] + [f"no value ({cell.log})" if cell.value is None
@@ -559,8 +570,9 @@ def section_step(fit, picture, command):
 
 
 def section_startup(config, values, startups, picture, command):
-    time_row, stress_row = (next(row for row in bench_rows(config, "powerup") if row.figure == figure)
-                            for figure in ("startup_us", "v18_max_v"))
+    figures = ("startup_us", "v18_max_v", "startup_peak_ratio")
+    time_row, stress_row, peak_row = (next(row for row in bench_rows(config, "powerup") if row.figure == figure)
+                                      for figure in figures)
     rows = []
     for corner in config.corners:
         for order, label in SUPPLY_ORDERS:
@@ -582,31 +594,52 @@ def section_startup(config, values, startups, picture, command):
         *table(("Corner", "Order", "Start-up", "Highest 1.8 V terminal", "Highest VCSEL current", "Settled"),
                rows),
         "",
-        "With vdd first, vg_bias charges to vdd while vanode is off, and the VCSEL current "
-        "overshoots its settled level once vanode comes up, until vg_bias discharges through "
-        "its filter. No row bounds that peak.",
+        "The power-on hold keeps the driver disabled until vdd is up and vcasc has settled. The "
+        "start-up peak row of the specification holds the highest VCSEL current of the run over the "
+        f"settled level to {format_limit(peak_row)} in either order, with tx_disable low throughout.",
         "",
     ])
 
 
-def section_disable(config, disables, at, picture, command):
+def pin_edges(run, path):
+    """Return the times in us at which tx_disable falls twice and rises once in a disable run."""
+    time, _, vtx = run[:3]
+    falls, rises = ([round(edge * 1e6, 1) for edge in disable.crossings(time, vtx, vtx.max() / 2, rising)]
+                    for rising in (False, True))
+    if len(falls) != 2 or len(rises) != 1:
+        raise DatasheetError(f"{relative(path)}: tx_disable falls {len(falls)} and rises {len(rises)} "
+                             "times, expected 2 and 1")
+    return falls, rises
+
+
+def section_disable(config, printed, edges, picture, command):
     rows = []
     for corner in config.corners:
-        path = run_folder("disable", corner, at) / "disable.txt"
-        before, released, peak, settled = disable_figures(*disables[corner][0],
-                                                          config.corner_table[corner]["vdd"], path)
-        rows.append((corner, f"{before * 1e3:.2f} mA", f"{format_number(released * 1e6)} uA",
-                     f"{peak * 1e3:.2f} mA", f"{settled * 1e3:.2f} mA"))
+        figures, log = printed[corner]
+        rows.append([corner] + [f"no value ({log})" if name not in figures
+                                else f"{format_number(figures[name])} {unit}".rstrip()
+                                for name, unit, _ in DISABLE_COLUMNS])
+    (first, second), (assertion,) = edges
     return "\n".join([
-        f"![VCSEL current through a disable and a release at tt]({picture.name})",
+        f"![VCSEL current through the disable run at tt]({picture.name})",
         "",
-        "The disable bench takes tx_disable high and back low, and the plot gives the VCSEL current "
-        "and the tx_disable pin at tt. The table gives the VCSEL current just before tx_disable "
-        "rises, when it falls again, its highest value after the release and its value at the end of "
-        f"the run. The figures are the extracted sign-off's (`{command}`).",
+        "The disable bench holds the top symbol at the inputs with codes 1010. tx_disable starts high "
+        f"and falls at {first:g} us, before the anode rail rises, so that the first release is the "
+        f"power-on hold's own. It rises at {assertion:g} us and falls again at {second:g} us. The plot "
+        "gives the VCSEL current through the whole run at tt, with tx_disable and the internal enable "
+        "on the right-hand axis.",
         "",
-        *table(("Corner", "Before the disable", "At the release", "Highest after the release", "Settled"),
-               rows),
+        "The settled level is the mean VCSEL current over the last 1.5 us of the run, which the bench "
+        "holds to within 0.25 % of the mean over the 1.5 us before the assertion. The disable time runs "
+        "from tx_disable rising until the current is under 1 mA, and the enable time from its second fall "
+        "until the current stays within 5 % of the level. The disabled currents are means over the "
+        "last 0.5 us before the second release, the vdd current without the bench's 100 uA reference. "
+        "The peak is the highest VCSEL current after either release over the level, the vcasc figure "
+        "is the largest difference of vcasc from its settled value at a release of the hold, and the "
+        "hold release is timed from the first fall of tx_disable. The figures are those that the "
+        f"disable bench printed in the extracted sign-off (`{command}`).",
+        "",
+        *table(("Corner", *(heading for _, _, heading in DISABLE_COLUMNS)), rows),
         "",
     ])
 
@@ -772,16 +805,20 @@ def plot_startup(pyplot, runs, path, description):
     save_plot(pyplot, figure, path, description)
 
 
-def plot_disable(pyplot, run, path, description):
-    time, current, vtx = run
+def plot_disable(pyplot, run, edges, path, description):
+    time, current, vtx, ven = run[:4]
+    (first, second), (assertion,) = edges
     figure, axis = pyplot.subplots(figsize=(10, 3.4))
     axis.plot(time * 1e6, current * 1e3, color="tab:blue", linewidth=1.0, label="VCSEL current")
-    pin = axis.twinx()
-    pin.plot(time * 1e6, vtx, color="0.5", linewidth=0.8, linestyle="--")
-    pin.set_ylabel("tx_disable (V), dashed")
+    pins = axis.twinx()
+    pins.plot(time * 1e6, vtx, color="0.5", linewidth=0.8, linestyle="--", label="tx_disable")
+    pins.plot(time * 1e6, ven, color="tab:orange", linewidth=0.8, linestyle=":", label="internal enable")
+    pins.set_ylabel("tx_disable and enable (V)")
     axis.set_ylabel("VCSEL current (mA)")
-    axis.set_title("tt, tx_disable taken high and back low", fontsize=9)
-    finish_axis(axis, "time (us)")
+    axis.set_title(f"tt, top symbol held, tx_disable low at {first:g} us, high at {assertion:g} us and "
+                   f"low again at {second:g} us", fontsize=9)
+    finish_axis(axis, "time (us)", legend=False)
+    axis.legend(handles=axis.lines + pins.lines, fontsize=8, loc="center right")
     save_plot(pyplot, figure, path, description)
 
 
@@ -804,7 +841,7 @@ def main(argv=None):
         return 1
 
 
-def startup_section(pyplot, config, description, run):
+def startup_section(pyplot, config, description, run, missing):
     """Plot the start-up, and the disable once its bench is configured; return the section."""
     tt = config.processes["tt"]
     startups = read_runs(config, "powerup", "startup.txt", ("time", "ivcsel"),
@@ -818,10 +855,13 @@ def startup_section(pyplot, config, description, run):
     # the disable bench's runs sit in the folder of its first row's settings
     rows = bench_rows(config, "disable")
     at = rows[0].at if rows else {}
-    disables = read_runs(config, "disable", "disable.txt", ("time", "ivcsel", "vtx"), [(0, at)])
-    plot_disable(pyplot, disables[tt][0], DISABLE_PNG,
+    waveform = need(run_folder("disable", tt, at) / disable.WAVEFORM)
+    run_tt = readers.read_columns(waveform, disable.COLUMNS)
+    edges = pin_edges(run_tt, waveform)
+    plot_disable(pyplot, run_tt, edges, DISABLE_PNG,
                  description + f" Run: {run}, spec/disable/{at_folder(tt, at)}")
-    return "Disable and start-up", section_disable(config, disables, at, DISABLE_PNG, run) + "\n" + startup
+    printed = read_post(config, "disable", at, [name for name, _, _ in DISABLE_COLUMNS], missing)
+    return "Disable and start-up", section_disable(config, printed, edges, DISABLE_PNG, run) + "\n" + startup
 
 
 def write_datasheet(state, sections):
@@ -866,18 +906,21 @@ def build(arguments):
     model_figures, fitted, transitions = read_model(config)
     plot_steps(pyplot, transitions, fitted, STEP_PNG,
                description + f" Run: {run}, spec/model/{tt}/runs/transitions")
-    startup = startup_section(pyplot, config, description, run)
+    startup = startup_section(pyplot, config, description, run, missing)
 
     # sections
     noise_rows = sorted(bench_rows(config, "noise"), key=lambda row: row.figure)
     power_row = next(row for row in config.rows if row.figure == "p18_mw")
     conditions, reference = read_conditions(config)
+    extracted = views[-1]
+    mid_levels = section_mid_levels(config, read_post(config, "prbs", {}, model_fit.LEVEL_NAMES, missing),
+                                    extracted.cells["step_ratio"], run)
     sections = [
         ("", section_overview(read_ports(), conditions, reference, read_diagram())),
         ("Specification", section_rows(config, views, pending,
                                        provenance(config, state, notes[CONFIG], records))),
         ("Level currents against the codes", section_levels(sweeps, LEVELS_PNG, sweep_commands, tt)),
-        ("Eye diagrams", section_eyes(eyes, EYES_PNG, run)),
+        ("Eye diagrams", section_eyes(eyes, EYES_PNG, run) + "\n" + mid_levels),
         ("Model", section_model(model_figures, fitted, run)),
         ("Step response", section_step(fitted, STEP_PNG, run)),
         ("Output noise", section_noise(config, views, noise_rows)),

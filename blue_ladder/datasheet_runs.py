@@ -1,8 +1,11 @@
 """Sign-off runs and checks for the datasheet."""
 
 import collections
+import csv
+import functools
 import hashlib
 import json
+import math
 import pathlib
 import re
 import shutil
@@ -32,6 +35,7 @@ Row = collections.namedtuple("Row", "name bench figure about unit minimum maximu
                                "project")
 Config = collections.namedtuple("Config", "rows corners processes corner_table benches")
 Job = collections.namedtuple("Job", "name command width")
+Value = collections.namedtuple("Value", "where value")
 
 
 class DatasheetError(Exception):
@@ -309,6 +313,28 @@ def parse_limit(text, where):
         else:
             maximum = float(match.group(2))
     return minimum, maximum
+
+
+@functools.cache
+def read_values(folder):
+    path = need(folder / "spec" / "values.csv")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != ["row", "where", "value", "unit", "netlist"]:
+            raise DatasheetError(f"{relative(path)}: unexpected header {header}")
+        for number, fields in enumerate(reader, 2):
+            if len(fields) != 5:
+                raise DatasheetError(f"{relative(path)}:{number}: expected 5 fields, found {len(fields)}")
+            try:
+                value = float(fields[2])
+            except ValueError:
+                raise DatasheetError(f"{relative(path)}:{number}: value {fields[2]!r} is not a number")
+            if not math.isfinite(value):
+                raise DatasheetError(f"{relative(path)}:{number}: value {fields[2]!r} is not finite")
+            values.setdefault(fields[0], []).append(Value(fields[1], value))
+    return values
 
 
 def read_table(folder, config):

@@ -1,11 +1,10 @@
-"""Readers of run files, the model fit's readers and the datasheet's pin table and disable figures."""
+"""Readers of run files, the model fit's readers and the datasheet's pin table."""
 
 import ast
 import pathlib
 import subprocess
 import sys
 
-import numpy as np
 import pytest
 
 from blue_ladder import datasheet, fit, readers
@@ -90,29 +89,15 @@ def test_pin_table_follows_the_top_level(tmp_path, monkeypatch):
     netlist = tmp_path / "blue_ladder.spice"
     monkeypatch.setattr(datasheet, "TOP_NETLIST", netlist)
     ports = "ina_p ina_n inb_p inb_n bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3"
-    netlist.write_text(f"* top\n.subckt blue_ladder {ports}\n+ iref out vanode vdd vss vssm\nx1 a b c\n")
-    assert "tx_disable" not in datasheet.read_ports()
-
     netlist.write_text(f"* top\n.subckt blue_ladder {ports}\n+ iref tx_disable out vanode vdd vss vssm\n")
     entries = datasheet.read_ports()
     assert list(entries).index("tx_disable") == list(entries).index("iref") + 1
     assert "pull-up" in entries["tx_disable"][2]
 
-    netlist.write_text(f"* top\n.subckt blue_ladder {ports}\n+ iref tx_fault out vanode vdd vss vssm\n")
-    with pytest.raises(datasheet.DatasheetError, match="PORTS in blue_ladder/datasheet.py"):
-        datasheet.read_ports()
-
-
-def test_disable_figures_from_a_disable_and_a_release(tmp_path):
-    time = np.linspace(0, 10e-6, 1001)
-    vtx = np.zeros(time.size)
-    vtx[200:600] = 1.8
-    current = np.concatenate([np.full(200, 16e-3), np.full(400, 5e-9), np.full(401, 16.2e-3)])
-    current[700] = 17e-3
-    before, released, peak, settled = datasheet.disable_figures(time, current, vtx, 1.8, tmp_path)
-    assert (before, released, peak, settled) == (16e-3, 5e-9, 17e-3, 16.2e-3)
-    with pytest.raises(datasheet.DatasheetError, match="does not rise and fall"):
-        datasheet.disable_figures(time, current, np.where(time > 2e-6, 1.8, 0.0), 1.8, tmp_path)
+    for pins in ("iref tx_fault out", "iref out"):
+        netlist.write_text(f"* top\n.subckt blue_ladder {ports}\n+ {pins} vanode vdd vss vssm\nx1 a b c\n")
+        with pytest.raises(datasheet.DatasheetError, match="PORTS in blue_ladder/datasheet.py"):
+            datasheet.read_ports()
 
 
 def test_datasheet_help():
