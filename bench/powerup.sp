@@ -48,17 +48,17 @@ vorder order 0 {vanode_first}
 + xdut.xdrivey.xon xdut.xdrivez.drive_b xdut.xdrivez.drive_h xdut.xdrivez.drive_s xdut.xdrivez.nand_mid xdut.xdrivez.nh1
 + xdut.xdrivez.nor_mid xdut.xdrivez.nw2 xdut.xdrivez.sink xdut.xdrivez.xon xdut.xhold.casc_ok xdut.xhold.casc_ready
 + xdut.xhold.compare xdut.xhold.mirror xdut.xhold.nand_a xdut.xhold.nand_b xdut.xhold.ref_bias xdut.xhold.ref_mid
-+ xdut.xhold.ref_tap xdut.xhold.sense xdut.xhold.settle xdut.xhold.settle_sink xdut.xhold.tail xdut.xhold.tail_mid
-+ xdut.xhold.tx_enable xdut.xhold.vcasc_ref xdut.xhold.vdd_low xdut.xhold.vdd_ok xdut.xinput.a_n xdut.xinput.a_p
-+ xdut.xinput.b_n xdut.xinput.b_p xdut.xinput.on_x xdut.xinput.on_y xdut.xinput.on_z xdut.xinput.x_n
-+ xdut.xinput.x_p xdut.xinput.xbufa.tail xdut.xinput.xbufb.tail xdut.xinput.xconvx.dn xdut.xinput.xconvx.dp xdut.xinput.xconvx.dvs
-+ xdut.xinput.xconvx.fa xdut.xinput.xconvx.inns xdut.xinput.xconvx.inps xdut.xinput.xconvx.nd xdut.xinput.xconvx.o xdut.xinput.xconvx.ts
-+ xdut.xinput.xconvy.dn xdut.xinput.xconvy.dp xdut.xinput.xconvy.dvs xdut.xinput.xconvy.fa xdut.xinput.xconvy.inns xdut.xinput.xconvy.inps
-+ xdut.xinput.xconvy.nd xdut.xinput.xconvy.o xdut.xinput.xconvy.ts xdut.xinput.xconvz.dn xdut.xinput.xconvz.dp xdut.xinput.xconvz.dvs
-+ xdut.xinput.xconvz.fa xdut.xinput.xconvz.inns xdut.xinput.xconvz.inps xdut.xinput.xconvz.nd xdut.xinput.xconvz.o xdut.xinput.xconvz.ts
-+ xdut.xinput.xgatex.mid1 xdut.xinput.xgatex.mid2 xdut.xinput.xgatex.tail xdut.xinput.xgatey.mid1 xdut.xinput.xgatey.mid2 xdut.xinput.xgatey.tail
-+ xdut.xinput.xgatez.mid1 xdut.xinput.xgatez.mid2 xdut.xinput.xgatez.tail xdut.xinput.y_n xdut.xinput.y_p xdut.xinput.z_n
-+ xdut.xinput.z_p xdut.xref.n1 xdut.xref.na xdut.xref.tail
++ xdut.xhold.sense xdut.xhold.settle xdut.xhold.settle_sink xdut.xhold.tail xdut.xhold.tail_mid xdut.xhold.tx_enable
++ xdut.xhold.vcasc_ref xdut.xhold.vdd_low xdut.xhold.vdd_ok xdut.xinput.a_n xdut.xinput.a_p xdut.xinput.b_n
++ xdut.xinput.b_p xdut.xinput.on_x xdut.xinput.on_y xdut.xinput.on_z xdut.xinput.x_n xdut.xinput.x_p
++ xdut.xinput.xbufa.tail xdut.xinput.xbufb.tail xdut.xinput.xconvx.dn xdut.xinput.xconvx.dp xdut.xinput.xconvx.dvs xdut.xinput.xconvx.fa
++ xdut.xinput.xconvx.inns xdut.xinput.xconvx.inps xdut.xinput.xconvx.nd xdut.xinput.xconvx.o xdut.xinput.xconvx.ts xdut.xinput.xconvy.dn
++ xdut.xinput.xconvy.dp xdut.xinput.xconvy.dvs xdut.xinput.xconvy.fa xdut.xinput.xconvy.inns xdut.xinput.xconvy.inps xdut.xinput.xconvy.nd
++ xdut.xinput.xconvy.o xdut.xinput.xconvy.ts xdut.xinput.xconvz.dn xdut.xinput.xconvz.dp xdut.xinput.xconvz.dvs xdut.xinput.xconvz.fa
++ xdut.xinput.xconvz.inns xdut.xinput.xconvz.inps xdut.xinput.xconvz.nd xdut.xinput.xconvz.o xdut.xinput.xconvz.ts xdut.xinput.xgatex.mid1
++ xdut.xinput.xgatex.mid2 xdut.xinput.xgatex.tail xdut.xinput.xgatey.mid1 xdut.xinput.xgatey.mid2 xdut.xinput.xgatey.tail xdut.xinput.xgatez.mid1
++ xdut.xinput.xgatez.mid2 xdut.xinput.xgatez.tail xdut.xinput.y_n xdut.xinput.y_p xdut.xinput.z_n xdut.xinput.z_p
++ xdut.xref.n1 xdut.xref.na xdut.xref.tail
 
 .control
 set num_threads=1

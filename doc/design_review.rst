@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 cases through it at the worst corner. A second set of cases was later found by reading the plan
 and the specification. The first circuit was then reviewed from its netlists and waveforms, with
 ideal stand-ins to measure each block's share of a miss, and the plan for the drawn core and the
-model was reviewed against the circuit as built. The table keeps every finding, its fix and the
+model was reviewed against the circuit as built. The drawn core, the model and the datasheet
+were then reviewed from a clean clone's runs, and the plan for disable and the equaliser against
+the circuit as built. The table keeps every finding, its fix and the
 bench or run that covers it. Bench names are those of ``signoff/blue_ladder.toml``. Project rows are the ones that the
 project's own configuration adds to the locked ones.
 
@@ -187,21 +189,70 @@ project's own configuration adds to the locked ones.
      - The transitions run adds a one-symbol pulse to each level from each settled level, and the
        model shifts such edges by the fitted amount (note "Model eyes against the transistors").
      - locked row model_agreement (model bench at tt)
-   * - drive_b and the delay nodes of drive_inv rise to 2.10 V at ff_1v98_85C during start-up and
-       to 2.05 V at each turn-on, above the 1.98 V rating.
+   * - drive_b, nw1, nor_mid and drive_s of every drive_inv rise 0.02 to 0.12 V above vdd at each
+       turn-on, 2.098 V at ff_1v98_85C, since the helper's and the pull-up's gate-drain charge
+       reaches nodes held only by a pfet.
      - medium
-     - Three recorded attempts on the drive (stronger pfets, MOS capacitors) brought the peak
-       to 2.047 V at best; the row is open, out of reach as written at ff, where vdd is the
-       limit itself (note "Drive nodes above vdd at ff").
-     - project row powerup_stress (open at ff_1v98_85C)
+     - The sink switch is 1 um instead of 8 um, the three-stage delay is one inverter into a MOS
+       load, and the NAND's delayed-input pfet is 24 um, so that the fast edges no longer land on
+       nodes held by small pfets: 2.010 to 2.018 V at ff. Six recorded attempts; nor_mid, drive_b
+       and drive_s still rise 20 to 30 mV above vdd, so the row stays open (note "Drive nodes
+       above vdd at ff").
+     - project row powerup_stress (open at ff_1v98_85C); slice_edges figure drive_max_v at ff
    * - At the crossings of 1.62 V and 85 C, and of 1.98 V and 0 C, with the passives against the
        transistors, the cascode source, the capacitance on out, the slice spread and the turn-on
        balance miss their rows.
      - medium
      - Listed, not mended (note "Misses at the crossings"); no block stops working there.
      - ``make crossings`` (doc/crossings.md), listed in signoff/pending
-   * - With vdd up first, the VCSEL current peaks at 26 to 28.5 mA for about 1 us when vanode
-       comes up, since vg_bias sits near vdd until the cascodes have their gate.
+   * - With vdd up first, the VCSEL current peaks at 26.2 mA at tt and 28.5 mA at ff for about
+       1 us against 16.2 to 16.5 mA settled, since vg_bias sits near vdd while vanode is off.
+     - high
+     - tx_hold holds the macro disabled until vdd is up and vcasc is within its reference, and the
+       mirror lines are held at vss while disabled and released from below at a rate set by the
+       reference (note "VCSEL current overshoot at start-up").
+     - project rows startup_peak (powerup bench, both supply orders) and release_peak (disable
+       bench), at most 1.1 times the settled level at every corner; planted fault
+       tests/faults/hold_skips_vcasc.patch against release_peak
+   * - There is no way to hold the laser off.
+     - high
+     - tx_disable, high disables, with a weak pull-up so that an open pin disables; the bias and
+       modulation lines, the tails of the buffers, gates and converters, and the follower gates are
+       held at vss, and each converter holds its bit low.
+     - project rows disabled_vcsel_current, disabled_vdd_current, disable_time and enable_time
+       (disable bench) at every corner; tests/test_disable.py
+   * - Holding vg_bias and vg_mod at vss starves the vcasc generator, whose replica current flows
+       through copies gated by those lines: vcasc falls by about 0.5 V, and a detector that waits
+       for the cascode source would never release.
+     - high
+     - The generator takes its replica leg and its follower sink from cascoded copies of the iref
+       diode, independent of the mirror lines and the codes; the hold compares vcasc with a
+       scaled cascode replica 90 to 130 mV under it and then waits for it to settle (note
+       "Power-on hold detectors").
+     - project row release_vcasc (vcasc at each release within 50 mV of its settled value) at
+       every corner; levels row cascode_headroom
+   * - The 1.0 pF budget on out and the 0.25 V cascode-source budget cannot both hold with a
+       thick-oxide cascode on a 0.63 V cathode.
      - medium
-     - None yet; no row bounds it (note "VCSEL current overshoot at start-up").
-     - powerup bench (the datasheet's start-up table)
+     - Recorded out of reach with the three attempts and the analysis (doc/attempts/out_load_1.md
+       to out_load_3.md); the eyes, which carry the real cost, are met.
+     - project rows out_load and core_out_load with out_of_reach
+   * - Z turns off 10 to 20 ps after X (16.5 to 17.6 ps at the corners, 28.8 and 36.9 ps at two
+       crossings), since the encoder's two stacks were 1.5 times as strong as one leg and the
+       buffers' complement outputs carried three times the gate of their true outputs.
+     - medium
+     - The stack devices are as wide as one leg, so that each gate's two sides switch alike and
+       the buffer loads are nearer equal (note "Spread of the X, Y and Z slice delays").
+     - project row slice_skew at every corner; ``make crossings`` (doc/crossings.md)
+   * - At mid-symbol in the PRBS run at ss the step ratio is 0.88 against 0.97 settled, since the
+       top step has not settled within a symbol.
+     - low
+     - No row; the delayed-tap equaliser is the lever.
+     - the datasheet's table of PRBS mid-symbol levels
+   * - The datasheet generator is 1.3k lines with a 169-line build function, and the model fit
+       reads its files through the model bench.
+     - low
+     - The generator keeps the sections and plots (about 900 lines) and its runs move to
+       blue_ladder/datasheet_runs.py; the file readers sit in blue_ladder/readers.py, below the fit
+       and the model bench.
+     - none (style); tests/test_readers.py checks the import order

@@ -98,158 +98,147 @@ C {devices/lab_pin.sym} 780 800 0 0 {name=l54 lab=vcasc_ref}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l55 lab=ref_foot}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l56 lab=vss}
 T {the output cascode at its on-slice density, 13 uA/um} 840 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=Rref_top W=1 L=64 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=Rref W=1 L=92 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 970 0 0 {name=l57 lab=ref_foot}
-C {devices/lab_pin.sym} 800 1030 0 0 {name=l58 lab=ref_tap}
+C {devices/lab_pin.sym} 800 1030 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 780 1000 0 0 {name=l59 lab=vss}
-T {with Rref_bottom sets vcasc_ref 90 to 140 mV under vcasc} 820 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1200 0 0 {name=Rref_bottom W=1 L=28 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 1170 0 0 {name=l60 lab=ref_tap}
-C {devices/lab_pin.sym} 800 1230 0 0 {name=l61 lab=vss}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l62 lab=vss}
-T {shorted once vcasc is up, 80 mV of hysteresis} 820 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=Mhysteresis L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1370 0 0 {name=l63 lab=ref_tap}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=l64 lab=casc_ok}
-C {devices/lab_pin.sym} 820 1430 0 0 {name=l65 lab=vss}
-C {devices/lab_pin.sym} 820 1400 0 0 {name=l66 lab=vss}
-T {shorts Rref_bottom} 840 1340 0 0 0.2 0.2 {}
+T {the generator's resistor width; vcasc_ref sits 90 to 130 mV under vcasc} 820 940 0 0 0.2 0.2 {}
 T {comparator, compare low once vcasc passes vcasc_ref} 1300 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=Mtail_casc L=1 W=6.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -30 0 0 {name=l67 lab=tail}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l68 lab=iref}
-C {devices/lab_pin.sym} 1320 30 0 0 {name=l69 lab=tail_mid}
-C {devices/lab_pin.sym} 1320 0 0 0 {name=l70 lab=vss}
+C {devices/lab_pin.sym} 1320 -30 0 0 {name=l60 lab=tail}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l61 lab=iref}
+C {devices/lab_pin.sym} 1320 30 0 0 {name=l62 lab=tail_mid}
+C {devices/lab_pin.sym} 1320 0 0 0 {name=l63 lab=vss}
 T {tail cascode} 1340 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=Mtail L=2 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 170 0 0 {name=l71 lab=tail_mid}
-C {devices/lab_pin.sym} 1280 200 0 0 {name=l72 lab=iref}
-C {devices/lab_pin.sym} 1320 230 0 0 {name=l73 lab=vss}
-C {devices/lab_pin.sym} 1320 200 0 0 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 1320 170 0 0 {name=l64 lab=tail_mid}
+C {devices/lab_pin.sym} 1280 200 0 0 {name=l65 lab=iref}
+C {devices/lab_pin.sym} 1320 230 0 0 {name=l66 lab=vss}
+C {devices/lab_pin.sym} 1320 200 0 0 {name=l67 lab=vss}
 T {10 uA tail from iref} 1340 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=Mina L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 370 0 0 {name=l75 lab=mirror}
-C {devices/lab_pin.sym} 1280 400 0 0 {name=l76 lab=vcasc_ref}
-C {devices/lab_pin.sym} 1320 430 0 0 {name=l77 lab=tail}
-C {devices/lab_pin.sym} 1320 400 0 0 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 1320 370 0 0 {name=l68 lab=mirror}
+C {devices/lab_pin.sym} 1280 400 0 0 {name=l69 lab=vcasc_ref}
+C {devices/lab_pin.sym} 1320 430 0 0 {name=l70 lab=tail}
+C {devices/lab_pin.sym} 1320 400 0 0 {name=l71 lab=vss}
 T {pair, 4 um2 for a few mV of offset} 1340 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=Minb L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 570 0 0 {name=l79 lab=compare}
-C {devices/lab_pin.sym} 1280 600 0 0 {name=l80 lab=vcasc}
-C {devices/lab_pin.sym} 1320 630 0 0 {name=l81 lab=tail}
-C {devices/lab_pin.sym} 1320 600 0 0 {name=l82 lab=vss}
+C {devices/lab_pin.sym} 1320 570 0 0 {name=l72 lab=compare}
+C {devices/lab_pin.sym} 1280 600 0 0 {name=l73 lab=vcasc}
+C {devices/lab_pin.sym} 1320 630 0 0 {name=l74 lab=tail}
+C {devices/lab_pin.sym} 1320 600 0 0 {name=l75 lab=vss}
 T {pair, inputs up to 1.5 V} 1340 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 800 0 0 {name=Mloada L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1320 830 0 0 {name=l83 lab=mirror}
-C {devices/lab_pin.sym} 1280 800 0 0 {name=l84 lab=mirror}
-C {devices/lab_pin.sym} 1320 770 0 0 {name=l85 lab=vdd}
-C {devices/lab_pin.sym} 1320 800 0 0 {name=l86 lab=vdd}
+C {devices/lab_pin.sym} 1320 830 0 0 {name=l76 lab=mirror}
+C {devices/lab_pin.sym} 1280 800 0 0 {name=l77 lab=mirror}
+C {devices/lab_pin.sym} 1320 770 0 0 {name=l78 lab=vdd}
+C {devices/lab_pin.sym} 1320 800 0 0 {name=l79 lab=vdd}
 T {lvt load, keeps the pair saturated at 1.62 V} 1340 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1000 0 0 {name=Mloadb L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1030 0 0 {name=l87 lab=compare}
-C {devices/lab_pin.sym} 1280 1000 0 0 {name=l88 lab=mirror}
-C {devices/lab_pin.sym} 1320 970 0 0 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 1320 1000 0 0 {name=l90 lab=vdd}
+C {devices/lab_pin.sym} 1320 1030 0 0 {name=l80 lab=compare}
+C {devices/lab_pin.sym} 1280 1000 0 0 {name=l81 lab=mirror}
+C {devices/lab_pin.sym} 1320 970 0 0 {name=l82 lab=vdd}
+C {devices/lab_pin.sym} 1320 1000 0 0 {name=l83 lab=vdd}
 T {lvt load} 1340 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1200 0 0 {name=Mleak L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1230 0 0 {name=l91 lab=compare}
-C {devices/lab_pin.sym} 1280 1200 0 0 {name=l92 lab=vss}
-C {devices/lab_pin.sym} 1320 1170 0 0 {name=l93 lab=vdd}
-C {devices/lab_pin.sym} 1320 1200 0 0 {name=l94 lab=vdd}
+C {devices/lab_pin.sym} 1320 1230 0 0 {name=l84 lab=compare}
+C {devices/lab_pin.sym} 1280 1200 0 0 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 1320 1170 0 0 {name=l86 lab=vdd}
+C {devices/lab_pin.sym} 1320 1200 0 0 {name=l87 lab=vdd}
 T {weak pull-up, not ok while iref is absent} 1340 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1400 0 0 {name=Mcokp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1430 0 0 {name=l95 lab=casc_ok}
-C {devices/lab_pin.sym} 1280 1400 0 0 {name=l96 lab=compare}
-C {devices/lab_pin.sym} 1320 1370 0 0 {name=l97 lab=vdd}
-C {devices/lab_pin.sym} 1320 1400 0 0 {name=l98 lab=vdd}
+C {devices/lab_pin.sym} 1320 1430 0 0 {name=l88 lab=casc_ok}
+C {devices/lab_pin.sym} 1280 1400 0 0 {name=l89 lab=compare}
+C {devices/lab_pin.sym} 1320 1370 0 0 {name=l90 lab=vdd}
+C {devices/lab_pin.sym} 1320 1400 0 0 {name=l91 lab=vdd}
 T {output inverter} 1340 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1600 0 0 {name=Mcokn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1570 0 0 {name=l99 lab=casc_ok}
-C {devices/lab_pin.sym} 1280 1600 0 0 {name=l100 lab=compare}
-C {devices/lab_pin.sym} 1320 1630 0 0 {name=l101 lab=vss}
-C {devices/lab_pin.sym} 1320 1600 0 0 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 1320 1570 0 0 {name=l92 lab=casc_ok}
+C {devices/lab_pin.sym} 1280 1600 0 0 {name=l93 lab=compare}
+C {devices/lab_pin.sym} 1320 1630 0 0 {name=l94 lab=vss}
+C {devices/lab_pin.sym} 1320 1600 0 0 {name=l95 lab=vss}
 T {output inverter} 1340 1540 0 0 0.2 0.2 {}
 T {settling delay, slow to set and fast to clear} 1800 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=Mset L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l103 lab=settle}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l104 lab=casc_ok}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l105 lab=settle_sink}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l106 lab=vss}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l96 lab=settle}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l97 lab=casc_ok}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l98 lab=settle_sink}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l99 lab=vss}
 T {starts the delay} 1840 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=Mset_sink L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 170 0 0 {name=l107 lab=settle_sink}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l108 lab=iref}
-C {devices/lab_pin.sym} 1820 230 0 0 {name=l109 lab=vss}
-C {devices/lab_pin.sym} 1820 200 0 0 {name=l110 lab=vss}
+C {devices/lab_pin.sym} 1820 170 0 0 {name=l100 lab=settle_sink}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l101 lab=iref}
+C {devices/lab_pin.sym} 1820 230 0 0 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 1820 200 0 0 {name=l103 lab=vss}
 T {about 1 uA, 0.3 to 0.6 us of delay} 1840 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=Mclear L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 430 0 0 {name=l111 lab=settle}
-C {devices/lab_pin.sym} 1780 400 0 0 {name=l112 lab=casc_ok}
-C {devices/lab_pin.sym} 1820 370 0 0 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} 1820 400 0 0 {name=l114 lab=vdd}
+C {devices/lab_pin.sym} 1820 430 0 0 {name=l104 lab=settle}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l105 lab=casc_ok}
+C {devices/lab_pin.sym} 1820 370 0 0 {name=l106 lab=vdd}
+C {devices/lab_pin.sym} 1820 400 0 0 {name=l107 lab=vdd}
 T {clears at once} 1840 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=Csettle model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 570 0 0 {name=l115 lab=settle}
-C {devices/lab_pin.sym} 1800 630 0 0 {name=l116 lab=vss}
+C {devices/lab_pin.sym} 1800 570 0 0 {name=l108 lab=settle}
+C {devices/lab_pin.sym} 1800 630 0 0 {name=l109 lab=vss}
 T {0.5 pF} 1820 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 800 0 0 {name=Mreadyp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 830 0 0 {name=l117 lab=casc_ready}
-C {devices/lab_pin.sym} 1780 800 0 0 {name=l118 lab=settle}
-C {devices/lab_pin.sym} 1820 770 0 0 {name=l119 lab=vdd}
-C {devices/lab_pin.sym} 1820 800 0 0 {name=l120 lab=vdd}
+C {devices/lab_pin.sym} 1820 830 0 0 {name=l110 lab=casc_ready}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=l111 lab=settle}
+C {devices/lab_pin.sym} 1820 770 0 0 {name=l112 lab=vdd}
+C {devices/lab_pin.sym} 1820 800 0 0 {name=l113 lab=vdd}
 T {output inverter} 1840 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=Mreadyn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 970 0 0 {name=l121 lab=casc_ready}
-C {devices/lab_pin.sym} 1780 1000 0 0 {name=l122 lab=settle}
-C {devices/lab_pin.sym} 1820 1030 0 0 {name=l123 lab=vss}
-C {devices/lab_pin.sym} 1820 1000 0 0 {name=l124 lab=vss}
+C {devices/lab_pin.sym} 1820 970 0 0 {name=l114 lab=casc_ready}
+C {devices/lab_pin.sym} 1780 1000 0 0 {name=l115 lab=settle}
+C {devices/lab_pin.sym} 1820 1030 0 0 {name=l116 lab=vss}
+C {devices/lab_pin.sym} 1820 1000 0 0 {name=l117 lab=vss}
 T {output inverter} 1840 940 0 0 0.2 0.2 {}
 T {dis = NAND(tx_enable, vdd_ok, casc_ready), en its complement} 2200 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=Mnandpa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 30 0 0 {name=l125 lab=dis}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l126 lab=tx_enable}
-C {devices/lab_pin.sym} 2220 -30 0 0 {name=l127 lab=vdd}
-C {devices/lab_pin.sym} 2220 0 0 0 {name=l128 lab=vdd}
+C {devices/lab_pin.sym} 2220 30 0 0 {name=l118 lab=dis}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l119 lab=tx_enable}
+C {devices/lab_pin.sym} 2220 -30 0 0 {name=l120 lab=vdd}
+C {devices/lab_pin.sym} 2220 0 0 0 {name=l121 lab=vdd}
 T {NAND} 2240 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 200 0 0 {name=Mnandpb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 230 0 0 {name=l129 lab=dis}
-C {devices/lab_pin.sym} 2180 200 0 0 {name=l130 lab=vdd_ok}
-C {devices/lab_pin.sym} 2220 170 0 0 {name=l131 lab=vdd}
-C {devices/lab_pin.sym} 2220 200 0 0 {name=l132 lab=vdd}
+C {devices/lab_pin.sym} 2220 230 0 0 {name=l122 lab=dis}
+C {devices/lab_pin.sym} 2180 200 0 0 {name=l123 lab=vdd_ok}
+C {devices/lab_pin.sym} 2220 170 0 0 {name=l124 lab=vdd}
+C {devices/lab_pin.sym} 2220 200 0 0 {name=l125 lab=vdd}
 T {NAND} 2240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=Mnandpc L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 430 0 0 {name=l133 lab=dis}
-C {devices/lab_pin.sym} 2180 400 0 0 {name=l134 lab=casc_ready}
-C {devices/lab_pin.sym} 2220 370 0 0 {name=l135 lab=vdd}
-C {devices/lab_pin.sym} 2220 400 0 0 {name=l136 lab=vdd}
+C {devices/lab_pin.sym} 2220 430 0 0 {name=l126 lab=dis}
+C {devices/lab_pin.sym} 2180 400 0 0 {name=l127 lab=casc_ready}
+C {devices/lab_pin.sym} 2220 370 0 0 {name=l128 lab=vdd}
+C {devices/lab_pin.sym} 2220 400 0 0 {name=l129 lab=vdd}
 T {NAND} 2240 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=Mnandna L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 570 0 0 {name=l137 lab=dis}
-C {devices/lab_pin.sym} 2180 600 0 0 {name=l138 lab=tx_enable}
-C {devices/lab_pin.sym} 2220 630 0 0 {name=l139 lab=nand_a}
-C {devices/lab_pin.sym} 2220 600 0 0 {name=l140 lab=vss}
+C {devices/lab_pin.sym} 2220 570 0 0 {name=l130 lab=dis}
+C {devices/lab_pin.sym} 2180 600 0 0 {name=l131 lab=tx_enable}
+C {devices/lab_pin.sym} 2220 630 0 0 {name=l132 lab=nand_a}
+C {devices/lab_pin.sym} 2220 600 0 0 {name=l133 lab=vss}
 T {NAND stack} 2240 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 800 0 0 {name=Mnandnb L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 770 0 0 {name=l141 lab=nand_a}
-C {devices/lab_pin.sym} 2180 800 0 0 {name=l142 lab=vdd_ok}
-C {devices/lab_pin.sym} 2220 830 0 0 {name=l143 lab=nand_b}
-C {devices/lab_pin.sym} 2220 800 0 0 {name=l144 lab=vss}
+C {devices/lab_pin.sym} 2220 770 0 0 {name=l134 lab=nand_a}
+C {devices/lab_pin.sym} 2180 800 0 0 {name=l135 lab=vdd_ok}
+C {devices/lab_pin.sym} 2220 830 0 0 {name=l136 lab=nand_b}
+C {devices/lab_pin.sym} 2220 800 0 0 {name=l137 lab=vss}
 T {NAND stack} 2240 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1000 0 0 {name=Mnandnc L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 970 0 0 {name=l145 lab=nand_b}
-C {devices/lab_pin.sym} 2180 1000 0 0 {name=l146 lab=casc_ready}
-C {devices/lab_pin.sym} 2220 1030 0 0 {name=l147 lab=vss}
-C {devices/lab_pin.sym} 2220 1000 0 0 {name=l148 lab=vss}
+C {devices/lab_pin.sym} 2220 970 0 0 {name=l138 lab=nand_b}
+C {devices/lab_pin.sym} 2180 1000 0 0 {name=l139 lab=casc_ready}
+C {devices/lab_pin.sym} 2220 1030 0 0 {name=l140 lab=vss}
+C {devices/lab_pin.sym} 2220 1000 0 0 {name=l141 lab=vss}
 T {NAND stack} 2240 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 1200 0 0 {name=Menp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 1230 0 0 {name=l149 lab=en}
-C {devices/lab_pin.sym} 2180 1200 0 0 {name=l150 lab=dis}
-C {devices/lab_pin.sym} 2220 1170 0 0 {name=l151 lab=vdd}
-C {devices/lab_pin.sym} 2220 1200 0 0 {name=l152 lab=vdd}
+C {devices/lab_pin.sym} 2220 1230 0 0 {name=l142 lab=en}
+C {devices/lab_pin.sym} 2180 1200 0 0 {name=l143 lab=dis}
+C {devices/lab_pin.sym} 2220 1170 0 0 {name=l144 lab=vdd}
+C {devices/lab_pin.sym} 2220 1200 0 0 {name=l145 lab=vdd}
 T {drives the switch gates} 2240 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1400 0 0 {name=Menn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 1370 0 0 {name=l153 lab=en}
-C {devices/lab_pin.sym} 2180 1400 0 0 {name=l154 lab=dis}
-C {devices/lab_pin.sym} 2220 1430 0 0 {name=l155 lab=vss}
-C {devices/lab_pin.sym} 2220 1400 0 0 {name=l156 lab=vss}
+C {devices/lab_pin.sym} 2220 1370 0 0 {name=l146 lab=en}
+C {devices/lab_pin.sym} 2180 1400 0 0 {name=l147 lab=dis}
+C {devices/lab_pin.sym} 2220 1430 0 0 {name=l148 lab=vss}
+C {devices/lab_pin.sym} 2220 1400 0 0 {name=l149 lab=vss}
 T {drives the switch gates} 2240 1340 0 0 0.2 0.2 {}

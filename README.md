@@ -2,7 +2,7 @@
 
 blue-ladder is a PAM-4 VCSEL driver macro on SKY130 for the transmit lane of a short-reach multimode optical link. It drives 2.5 Gbaud (5 Gb/s) into an 850 nm VCSEL from two MCML data inputs, A (MSB) and B (LSB). The inputs are Gray-coded onto three thermometer bits, and each bit switches one common-source output slice. A slice draws its modulation current only while its bit is high, so the 3.3 V anode rail carries the bias current plus one step for each level above the lowest. An always-on bias-split device keeps every slice's cascode on, so the cathode never sees a slice that is fully off.
 
-Bias (I_bias = 6 mA + 0.4 mA x code) and modulation (I_mod = 1.0 mA + 0.1 mA x code per level) are set by two static 4-bit codes from a 100 uA reference current.
+Bias (I_bias = 6 mA + 0.4 mA x code) and modulation (I_mod = 1.0 mA + 0.1 mA x code per level) are set by two static 4-bit codes from a 100 uA reference current. A tx_disable input turns the VCSEL current off, and a power-on hold keeps it off until both supplies are up.
 
 ## Block diagram
 
@@ -13,12 +13,28 @@ Bias (I_bias = 6 mA + 0.4 mA x code) and modulation (I_mod = 1.0 mA + 0.1 mA x c
  inb ─► mcml_buf ─┴─► mcml_gate Z = A AND NOT B ─► cml2cmos ─► drive_inv ─► gate_z ┘  (drawn)
                                                         ▲ vdrv_x, vdrv_y, vdrv_z            ▲ vg_bias, vcasc, vg_fol
  iref ─► bias_dac ── vg_bias, vcasc, vg_mod ─► drv_ref (OTA) ── vg_fol ────────────────┘   (replica follower in out_core)
- bias[3:0], mod[3:0]                core_decap (MIM on vdrv and vg_bias)   anode_decap (MIM on vanode)
+ bias[3:0], mod[3:0]  ▲ en, dis     core_decap (MIM on vdrv and vg_bias)   anode_decap (MIM on vanode)
+ tx_disable ─► tx_hold (pin, vdd detector, vcasc comparator) ─► en, dis to bias_dac, drv_ref and the converters
 ```
 
 Symbols AB = 00, 01, 11, 10 give 0, 1, 2 and 3 slices on, so adjacent levels differ in one input bit and in one slice. Each drive inverter is supplied from its own nfet_01v8_lvt source follower (vdrv). An OTA holds a replica follower at the modulation mirror's gate voltage, so every vdrv settles at that voltage and the modulation devices copy the mirror.
 
 The drive inverter drives the modulation gate as a source follower on both edges. Its helper, an nfet_01v8_lvt in an isolated p-well with its body on its source, pulls the gate up from vdrv, and a 50 uA sink holds the gate through each turn-on and turn-off. The gate is therefore the same function of the helper's gate drive on the way up and on the way down, and turn-on and turn-off cross mid-current at the same point of that drive at every corner. Once a turn-on has crossed, the sink lets go and an lvt pull-up lands the gate on vdrv. Once a turn-off has crossed, a strong pull-down holds the gate at 0.
+
+## Disable and start-up
+
+| Pin | Direction | Function |
+|---|---|---|
+| tx_disable | input, 1.8 V CMOS | high turns the VCSEL current off; a weak on-chip pull-up (about 2 uA) disables an open pin |
+
+The macro is disabled while tx_disable is high, while vdd is below about 1.35 V (1.05 to 1.5 V over the corners), or while vcasc has not reached a reference 90 to 130 mV under its working value. tx_hold then waits 0.3 to 0.6 us for vcasc to settle before it releases. While disabled:
+
+- bias_dac opens its PMOS master and holds vg_bias, vg_mod and vbn at vss, so the bias-split and modulation devices and every tail of the buffers, gates and converters carry no current;
+- each converter holds its bit low, so every drive holds its modulation gate at vss;
+- drv_ref holds vg_fol at vss, so the followers leave vdrv alone;
+- the vcasc generator keeps running from its own leg of the reference, so the cascode gates stay up.
+
+On release the 50 uA of the master slews the PMOS gates down, and the mirror lines rise at a rate that the reference sets, so the VCSEL current approaches its level from below in either supply order and on every release. The disable bench (`signoff sim signoff/blue_ladder.toml disable --corner CORNER`) requests a release before the anode rail is up, asserts tx_disable at 12 us and releases it at 14 us, with the top symbol held.
 
 ## Design changes against the plan
 
@@ -28,10 +44,12 @@ The cells follow the plan in "blue-ladder architecture", with the changes below.
 |---|---|---|
 | mcml_gate | single-level gate: the true legs of both inputs in parallel against two-high stacks of the complements, no level shift; Y is encoded on the b pair | a two-level gate made X and Z glitch on transitions that change both bits; Y's wiring narrows the spread between the slices |
 | input_chain | the buffers, encoder and converters form one hand-written subcircuit that the top level and the front_end bench share | the bench cannot drift from the product |
-| cml2cmos, drive_inv | the drive is a cell of its own, fed from the converter's onb; it drives the gate as a follower with a timed sink | turn-on and turn-off balanced at every corner, which sets the eyes |
+| cml2cmos, drive_inv | the drive is a cell of its own, fed from the converter's onb; it drives the gate as a follower with a timed sink, switched through a 1 um device and a one-stage delay | turn-on and turn-off balanced at every corner, which sets the eyes; fewer fast edges on nodes held only by a pfet (note "Drive nodes above vdd at ff") |
 | out_core | 12 nfet_01v8_lvt fingers of 6.25/0.18 um per slice, followers 4 x 100 um at 0.5 mA, cascodes 400 um; drawn in Magic | 0.4 of the gate charge of nfet_01v8 at the same vg_mod, step accuracy over corners against the 5.64 um lvt reference, vg_fol headroom at ss |
 | core_decap | 45 pF of MIM on each vdrv, 33 pF on vg_bias, 10 pF of MOS on vcasc, in a schematic cell of its own | sized from the measured 65 fC that a turn-on takes and the follower's 13 mS; the drawn core holds the devices only |
-| bias_dac | cascoded PMOS legs, lvt modulation copies at L 0.18 um, vcasc from an open-loop g5v0d10v5 follower on a replica that sets the cascode source near 0.3 V | step accuracy over corners, vcasc impedance, headroom of the modulation devices at ss |
+| bias_dac | cascoded PMOS legs, lvt modulation copies at L 0.18 um, vcasc from an open-loop g5v0d10v5 follower on a replica that sets the cascode source near 0.3 V; the replica leg and the follower sink are cascoded copies of the iref diode, and switches hold the mirror lines at vss while disabled | step accuracy over corners, vcasc impedance, headroom of the modulation devices at ss; vcasc must stay up while the mirror lines are off |
+| tx_hold | the disable pin, a two-threshold vdd detector, a comparator of vcasc against a scaled cascode replica, and a settling delay, in a cell of its own | a release before vcasc is up drives the mirror lines toward vdd (note "VCSEL current overshoot at start-up", note "Power-on hold detectors") |
+| mcml_gate | stack devices as wide as one leg | X, Y and Z switch alike (note "Spread of the X, Y and Z slice delays") |
 
 ## Results
 
@@ -178,6 +196,7 @@ The planted faults live under `tests/faults/`, each a patch whose first lines sa
 |---|---|---|
 | `helper_body_on_vss.patch`, the drive helper's body on vss | `signoff/blue_ladder.toml` | slice_turn_on_off at ss_1v62_0C |
 | `helper_width_slip.patch`, the drive helper 10 um wide instead of 100 um | `signoff/blue_ladder.toml` | model_eye_prbs15, the model's PRBS15 eye |
+| `hold_skips_vcasc.patch`, the hold's NAND fed from vdd_ok instead of casc_ready | `signoff/blue_ladder.toml` | release_peak, the VCSEL peak after a release |
 | `row_pattern_slip.patch`, a slip in the centroid pattern of the layout script | `signoff/out_core.toml` | lvs |
 
 ## Contents
@@ -192,6 +211,6 @@ The planted faults live under `tests/faults/`, each a patch whose first lines sa
 | `tests/` | pytest tests, inputs the project writes in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configurations of the crossings run, which add the crossing corners to the sign-off configurations and which `make check` does not run |
-| `doc/` | the design review table, the layout picture, the generated crossings table and a note on each design failure met so far |
+| `doc/` | the design review table, the layout picture, the generated crossings table, a note on each design failure met so far, and the records of the attempts behind each out-of-reach row (`doc/attempts/`) |
 
 Python 3.11 with numpy, scipy, matplotlib and pytest, all from PyPI.
