@@ -19,7 +19,7 @@ xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vca
 vout out 0 0.8
 vreturn vssm 0 0
 xcore gate gate gate vdrv_x vdrv_y vdrv_z 0 vrep vg_bias vcasc vbn out vdd 0 vssm cs_x cs_y cs_z out_core
-xcoredecap vdrv_x vdrv_y vdrv_z vg_bias vcasc 0 core_decap
+xcoredecap vdrv_x vdrv_y vdrv_z vg_bias vcasc 0 0 core_decap
 
 * modulation gates tied straight to vg_mod (on) or to vss (off); the gates draw no DC current
 rgate_on gate vg_mod 1e12

@@ -23,7 +23,7 @@ vinject inject 0 dc 0 ac 1
 * out_core with its modulation gates low and the cathode held at 0.8 V
 vout out 0 0.8
 xcore 0 0 0 vdrv_x vdrv_y vdrv_z vg_fol vrep vg_bias vcasc vbn out vdd 0 vssm cs_x cs_y cs_z out_core
-xcoredecap vdrv_x vdrv_y vdrv_z vg_bias vcasc 0 core_decap
+xcoredecap vdrv_x vdrv_y vdrv_z vg_bias vcasc 0 0 core_decap
 
 .save vg_fol vg_fol_ota vrep vg_mod
 

@@ -595,7 +595,7 @@ def section_startup(config, values, startups, picture, command):
                rows),
         "",
         "The power-on hold keeps the driver disabled until vdd is up and vcasc has settled. The "
-        "start-up peak row of the specification holds the highest VCSEL current of the run over the "
+        "project row startup_peak holds the highest VCSEL current of the run over the "
         f"settled level to {format_limit(peak_row)} in either order, with tx_disable low throughout.",
         "",
     ])

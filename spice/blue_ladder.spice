@@ -49,7 +49,7 @@ xdrivez onb_z vdrv_z gate_z vbn vdd vss drive_inv
 
 * output slices and followers
 xcore gate_x gate_y gate_z vdrv_x vdrv_y vdrv_z vg_fol vrep vg_bias vcasc vbn out vdd vss vssm cs_x cs_y cs_z out_core
-xcoredecap vdrv_x vdrv_y vdrv_z vg_bias vcasc vss core_decap
+xcoredecap vdrv_x vdrv_y vdrv_z vg_bias vcasc dis vss core_decap
 
 * follower reference loop
 xref vg_mod vrep vg_fol vbn en dis vdd vss drv_ref

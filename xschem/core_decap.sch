@@ -10,6 +10,7 @@ C {devices/iopin.sym} -400 -480 0 0 {name=p2 lab=vdrv_y}
 C {devices/iopin.sym} -400 -460 0 0 {name=p3 lab=vdrv_z}
 C {devices/iopin.sym} -400 -440 0 0 {name=p4 lab=vg_bias}
 C {devices/iopin.sym} -400 -420 0 0 {name=p5 lab=vcasc}
+C {devices/ipin.sym} -400 -410 0 0 {name=p7 lab=dis}
 C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 500 0 0 {name=Cdrv_x model=cap_mim_m3_1 W=30 L=30 MF=25 spiceprefix=X}
 C {devices/lab_pin.sym} 200 470 0 0 {name=l273 lab=vdrv_x}
@@ -58,3 +59,21 @@ C {devices/lab_pin.sym} 3920 470 0 0 {name=l361 lab=vss}
 C {devices/lab_pin.sym} 3920 530 0 0 {name=l362 lab=vss}
 C {devices/lab_pin.sym} 3880 500 0 0 {name=l363 lab=vcasc}
 C {devices/lab_pin.sym} 3920 500 0 0 {name=l364 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=Mhold_x L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 870 0 0 {name=l365 lab=vdrv_x}
+C {devices/lab_pin.sym} 180 900 0 0 {name=l366 lab=dis}
+C {devices/lab_pin.sym} 220 930 0 0 {name=l367 lab=vss}
+C {devices/lab_pin.sym} 220 900 0 0 {name=l368 lab=vss}
+T {empties vdrv_x while disabled, so a release starts the modulation gates from 0} 240 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=Mhold_y L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 870 0 0 {name=l369 lab=vdrv_y}
+C {devices/lab_pin.sym} 880 900 0 0 {name=l370 lab=dis}
+C {devices/lab_pin.sym} 920 930 0 0 {name=l371 lab=vss}
+C {devices/lab_pin.sym} 920 900 0 0 {name=l372 lab=vss}
+T {empties vdrv_y while disabled, so a release starts the modulation gates from 0} 940 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=Mhold_z L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 870 0 0 {name=l373 lab=vdrv_z}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l374 lab=dis}
+C {devices/lab_pin.sym} 1620 930 0 0 {name=l375 lab=vss}
+C {devices/lab_pin.sym} 1620 900 0 0 {name=l376 lab=vss}
+T {empties vdrv_z while disabled, so a release starts the modulation gates from 0} 1640 840 0 0 0.2 0.2 {}

@@ -31,7 +31,7 @@ The macro is disabled while tx_disable is high, while vdd is below about 1.35 V 
 
 - bias_dac opens its PMOS master and holds vg_bias, vg_mod and vbn at vss, so the bias-split and modulation devices and every tail of the buffers, gates and converters carry no current;
 - each converter holds its bit low, so every drive holds its modulation gate at vss;
-- drv_ref holds vg_fol at vss, so the followers leave vdrv alone;
+- drv_ref holds vg_fol at vss and core_decap empties each vdrv, so that a release starts every modulation gate from 0;
 - the vcasc generator keeps running from its own leg of the reference, so the cascode gates stay up.
 
 On release the 50 uA of the master slews the PMOS gates down, and the mirror lines rise at a rate that the reference sets, so the VCSEL current approaches its level from below in either supply order and on every release. The disable bench (`signoff sim signoff/blue_ladder.toml disable --corner CORNER`) requests a release before the anode rail is up, asserts tx_disable at 12 us and releases it at 14 us, with the top symbol held.
@@ -92,7 +92,8 @@ More figures:
 - The 3.3 V rail current is 13.5 to 13.8 mA over the corners; the prbs bench prints it with the power.
 - The noise figures are estimates from `.noise` at each static level, since ngspice has no periodic noise analysis.
 - The model figures come from the model bench at tt (see "The model").
-- With vdd up first, the VCSEL current peaks at 26.2 mA at tt and 28.5 mA at ff for about 1 us while the driver starts, against a settled 16.2 to 16.5 mA. No row bounds it (note "VCSEL current overshoot at start-up").
+- Before the power-on hold, the VCSEL current peaked at 26.2 mA at tt and 28.5 mA at ff with vdd up first. It now stays within 1.037 times its settled level in both supply orders and after every release (rows startup_peak and release_peak, note "VCSEL current overshoot at start-up").
+- The operating points of the prbs, levels, noise, slice_edges and out_load runs converge only through ngspice's transient fallback since tx_hold was added, and signoff notes it for each of them (signoff/pending, row op_fallback, note "Power-on hold detectors").
 - At the crossings of the ranges, which `make crossings` runs outside CI, no block stops working, and four rows miss (doc/crossings.md, note "Misses at the crossings", listed in signoff/pending).
 - signoff labels every row of the extracted run "met on the schematic", although the netlist its benches simulate for out_core is the extraction. `make check` reads that netlist and fails if it is not (signoff/pending, row extracted_label).
 
