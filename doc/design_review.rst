@@ -195,7 +195,7 @@ project's own configuration adds to the locked ones.
      - medium
      - The sink switch is 1 um instead of 8 um, the three-stage delay is one inverter into a MOS
        load, and the NAND's delayed-input pfet is 24 um, so that the fast edges no longer land on
-       nodes held by small pfets: 2.010 to 2.018 V at ff. Six recorded attempts; nor_mid, drive_b
+       nodes held by small pfets: 2.009 and 2.014 V at ff (``signoff run --release`` on 384df86). Six recorded attempts; nor_mid, drive_b
        and drive_s still rise 20 to 30 mV above vdd, so the row stays open (note "Drive nodes
        above vdd at ff").
      - project row powerup_stress (open at ff_1v98_85C); slice_edges figure drive_max_v at ff

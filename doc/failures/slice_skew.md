@@ -46,4 +46,4 @@ The first three rows come from `signoff sim signoff/blue_ladder.toml slice_edges
 
 At ff_1v62_85C_rchigh the front end is balanced (gate stage 47 to 49 ps on all three slices), but the core takes 14 ps longer over the step from level 2 to 3 at turn-on and 26 ps longer at turn-off than over the first step. With Z's drive and follower moved onto slice x of the core in a scratch copy, Z was still last (27.2 ps), so the delay belongs to the top step, where out is lowest, and not to Z's path. The turn-on against turn-off row at ff_1v98_0C_rchigh stays open at 27.6 ps (34.9 ps before) and was not analysed further.
 
-With the drive changes of note "Drive nodes above vdd at ff" and tx_hold in place, `signoff run --release signoff/blue_ladder.toml` on 4d81f16 reads a spread of 3.96, 5.87 and 7.12 ps and a turn-on against turn-off of 2.13, 6.66 and 3.59 ps at tt, ss and ff on the extracted core.
+With the drive changes of note "Drive nodes above vdd at ff" and tx_hold in place, `signoff run --release signoff/blue_ladder.toml` on 384df86 reads a spread of 3.96, 5.87 and 7.12 ps and a turn-on against turn-off of 2.13, 6.66 and 3.59 ps at tt, ss and ff on the extracted core.
