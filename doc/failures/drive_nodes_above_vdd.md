@@ -54,4 +54,4 @@ The single delay inverter costs 0.025 UI of the lower eye at ss, and the smalles
 
 The row stays open at ff. The remaining kicks sit on nodes that the fast main-path edge of xon lifts at each turn-on (nor_mid, drive_s, nh1, and drive_b through the NAND), and they would shrink only with a slower xon. A scratch copy with the input inverter's pfet at 4 um and the helper path's first nfet at 3 um brought nor_mid to 2.0016 V in the powerup bench but moved turn-on against turn-off at ss from 9.5 to 17.4 ps, so it is not adopted. The row is met at tt and ss (1.890 and 1.734 V).
 
-With the encoder change of note "Spread of the X, Y and Z slice delays" and tx_hold in place, `signoff run --release signoff/blue_ladder.toml` on 384df86 reads 2.009 V with vdd first (nor_mid of the Y drive) and 2.014 V with vanode first, where the highest node is tx_hold's tx_enable at the end of the vdd ramp, and 1.867 and 1.727 V at tt and ss. The eyes at ss are 0.595, 0.7025 and 0.625 UI on the extracted core.
+With the encoder change of note "Spread of the X, Y and Z slice delays" and tx_hold in place, `signoff run --release signoff/blue_ladder.toml` on 384df86 reads 2.009 V with vdd first (nor_mid of the Y drive) and 2.014 V with vanode first, where the highest nodes are tx_hold's tx_enable and vdd_ok, 2.014 V within 2 ns of the end of the vdd ramp as the hold's NAND switches (read from the run's powerup.raw, not traced further), and 1.867 and 1.727 V at tt and ss. The eyes at ss are 0.595, 0.7025 and 0.625 UI on the extracted core.

@@ -18,7 +18,7 @@ A pfet_01v8 and an nfet_01v8 of 0.42/20 um stopped the operating point at ss_1v6
 
 The first vcasc_ref (a 0.75 um g5v0d10v5 on a narrow resistor) sat 69, 104 and 51 mV under vcasc at tt, ss and ff, and at ff the comparator released and dropped back each time the slices took their current, since vcasc moves by 2 to 14 mV between the disabled and enabled states. vcasc_ref now sits on a resistor of the generator's 1 um width, 90 to 130 mV under vcasc over the corners (DC sweeps of tx_hold alone against vcasc from the disable bench), and a 0.5 pF delay charged by about 1 uA holds the release until vcasc has settled. The first delay had its sense inverted and released the driver before vanode was up; the disable bench's first release, requested before the anode rail rises, caught it.
 
-A version with 80 mV of hysteresis (the bottom 30 % of the resistor shorted once vcasc was up) defeated ngspice's source stepping in the levels, prbs, noise, slice_edges and out_load runs of `signoff run --release signoff/blue_ladder.toml`, so that their operating points came from the transient fallback. With the wider margin the hysteresis is not needed, and it was removed. Without it, `signoff sim` of the levels bench converges by source stepping at tt and ss and falls back at ff, but the whole sign-off run still falls back in those five benches at every corner. Scratch copies of the ff levels run converged by gmin stepping with the hold's outputs replaced by fixed sources, and with casc_ok tied high, but not with `.nodeset` guesses of the hold's nodes, more source or gmin steps, or a zero-ohm anode wire. The comparator's decision therefore reaches back into what it watches, by a path that has not been found. The fallback settles in the enabled state in every bench, and signoff notes it for each bench that uses it (open item op_fallback in signoff/pending).
+A version with 80 mV of hysteresis (the bottom 30 % of the resistor shorted once vcasc was up) defeated ngspice's source stepping in the levels, prbs, noise, slice_edges and out_load runs of `signoff run --release signoff/blue_ladder.toml`, so that their operating points came from the transient fallback. With the wider margin the hysteresis is not needed, and it was removed. Without it, `signoff sim` of the levels bench converges by source stepping at tt and ss and falls back at ff, but the whole sign-off run still falls back in those five benches at every corner. Scratch copies of the ff levels run converged by gmin stepping with en and dis driven from fixed sources into every cell that takes them, and with casc_ok tied high, but not with fixed sources into any one of bias_dac, drv_ref, input_chain or core_decap alone, nor with `.nodeset` guesses of the hold's nodes, more source or gmin steps, or a zero-ohm anode wire. Source stepping raises every source together, so the hold most likely switches from disabled to enabled partway up, and all the mirror lines, tails and vdrv switches change state in one step, from no VCSEL current to 16 mA, which the stepping does not follow. The fallback settles in the enabled state in every bench, and signoff notes it for each bench that uses it (open item op_fallback in signoff/pending).
 
 ## vdd detector
 
