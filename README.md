@@ -27,7 +27,7 @@ The drive inverter drives the modulation gate as a source follower on both edges
 |---|---|---|
 | tx_disable | input, 1.8 V CMOS | high turns the VCSEL current off; a weak on-chip pull-up (about 2 uA) disables an open pin |
 
-The macro is disabled while tx_disable is high, while vdd is below about 1.35 V (1.05 to 1.5 V over the corners), or while vcasc has not reached a reference 90 to 130 mV under its working value. tx_hold then waits 0.3 to 0.6 us for vcasc to settle before it releases. While disabled:
+The macro is disabled while tx_disable is high, while vdd is below about 1.35 V (1.05 to 1.5 V over the corners), or while vcasc has not reached a reference 90 to 130 mV under its working value. tx_hold then waits for vcasc to settle before it releases, 0.34 to 0.47 us after vcasc passes the reference (disable bench, `signoff run --release` on 384df86). While disabled:
 
 - bias_dac opens its PMOS master and holds vg_bias, vg_mod and vbn at vss, so the bias-split and modulation devices and every tail of the buffers, gates and converters carry no current;
 - each converter holds its bit low, so every drive holds its modulation gate at vss;

@@ -14,7 +14,7 @@ With vdd first, vg_bias sat at 1.73 to 1.79 V while vanode was off, since the bi
 
 ## Fix
 
-The vcasc generator now takes its replica current (130 uA) and its follower sink (250 uA) from cascoded copies of the iref diode, independent of the mirror lines and the codes. tx_hold holds the internal disable until vdd is up and vcasc has passed a reference 90 to 130 mV under its working value, then waits 0.3 to 0.6 us. While disabled, the PMOS master of bias_dac is opened and its gates pulled to vdd, and vg_bias, vg_mod, vbn and their diode nodes are held at vss. On release the master's 50 uA slews the PMOS gates down, so the mirror lines rise at a rate that the reference sets and the current approaches its level from below.
+The vcasc generator now takes its replica current (130 uA) and its follower sink (250 uA) from cascoded copies of the iref diode, independent of the mirror lines and the codes. tx_hold holds the internal disable until vdd is up and vcasc has passed a reference 90 to 130 mV under its working value, then waits 0.34 to 0.47 us (disable bench on 384df86). While disabled, the PMOS master of bias_dac is opened and its gates pulled to vdd, and vg_bias, vg_mod, vbn and their diode nodes are held at vss. On release the master's 50 uA slews the PMOS gates down, so the mirror lines rise at a rate that the reference sets and the current approaches its level from below.
 
 The same powerup bench, on the schematic of every cell but out_core, now reads a peak of 1.037, 1.032 and 1.032 times the settled level at tt, ss and ff in both orders (`signoff sim signoff/blue_ladder.toml powerup --corner CORNER`), held by the project row startup_peak (at most 1.1).
 
