@@ -220,6 +220,7 @@ def disable_texts():
     texts["disable_garbled.txt"] = "".join(whole[:row]) + " 4.0e-06 nan 0.0 1.8 1.48 1e-2\n" + "".join(whole[row + 1:])
     time, ivcsel, vtx, ven, vcasc, ivdd = disable_waveform()
     texts["disable_no_assertion.txt"] = disable_text((time, ivcsel, np.where(time < 1e-6, 1.8, 0.0), ven, vcasc, ivdd))
+    texts["disable_supply_low.txt"] = disable_text((time, ivcsel, vtx, ven, vcasc, ivdd - 60e-6))
     return texts
 
 

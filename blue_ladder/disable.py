@@ -98,13 +98,16 @@ def figures(time, ivcsel, vtx, ven, vcasc, ivdd):
 
     disabled_vcsel = window_mean(time, ivcsel, release - DISABLED_WINDOW, release)
     disabled_vdd = window_mean(time, ivdd, release - DISABLED_WINDOW, release) - REFERENCE_A
+    if disabled_vdd < 0:
+        raise DisableError(f"the vdd current while disabled, {1e6 * (disabled_vdd + REFERENCE_A):.4g} uA, "
+                           f"is under the bench's {1e6 * REFERENCE_A:.4g} uA reference")
     return {
         "level_ma": 1e3 * level,
         "release_peak_ratio": peak / level,
         "on_time_us": 1e6 * on_time,
         "off_time_us": 1e6 * (off[0] - assertion),
         "disabled_vcsel_ua": 1e6 * abs(disabled_vcsel),
-        "disabled_vdd_ua": 1e6 * abs(disabled_vdd),
+        "disabled_vdd_ua": 1e6 * disabled_vdd,
         "vcasc_release_mv": 1e3 * vcasc_error,
         "hold_release_us": 1e6 * (releases[0] - first_release),
     }

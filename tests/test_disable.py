@@ -67,3 +67,8 @@ def test_broken_runs_fail(tmp_path, capsys, name):
 def test_missing_waveform_fails(tmp_path, capsys):
     assert disable.main([str(tmp_path)]) == 1
     assert "no waveform" in capsys.readouterr().err
+
+
+def test_supply_under_the_reference_fails(tmp_path, capsys):
+    assert run(tmp_path, "disable_supply_low.txt") == 1
+    assert "under the bench's 100 uA reference" in capsys.readouterr().err
