@@ -13,7 +13,8 @@ vanodesupply vanode 0 {vanode}
 * code pins
 .include codes.spice
 
-xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vcasc vbn vanode vdd 0 vdd 0 bias_dac
+xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vcasc vbn vanode vtarget vdd 0 vdd 0 bias_dac
+xcref vtarget vdd 0 casc_ref
 
 * the three slices of out_core with their decoupling, cathode held at 0.8 V, followers off
 vout out 0 0.8
@@ -29,7 +30,7 @@ rgate_off gate 0 1
 izout 0 vcasc dc 0 ac 1
 
 .save i(vout) i(vsupply) i(vanodesupply) vg_bias vg_mod vcasc vbn
-.save cs_x xdac.sm xdac.sb xdac.sr xdac.rc
+.save cs_x xdac.sm xdac.sb xdac.sr vtarget
 
 .control
 set num_threads=1

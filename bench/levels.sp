@@ -15,7 +15,10 @@ rsb_p sb_p inb_p 50
 rsb_n sb_n inb_n 50
 
 .save vdd i(vknee) i(vreturn) xdut.vg_fol xdut.vg_mod xdut.vdrv_x xdut.vdrv_y xdut.vdrv_z
-.save xdut.cs_x xdut.cs_y xdut.cs_z xdut.xdac.sm xdut.xdac.sb
+.save xdut.cs_x xdut.cs_y xdut.cs_z xdut.xdac.sm xdut.xdac.sb out xdut.vtarget
+* The slice cascodes are extracted devices with no stable names, so their Vdsat is read from
+* bias_dac's modulation reference cascode, a copy at the same density and gate voltage.
+.save @m.xdut.xdac.xmmc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 
 .control
 set num_threads=1
@@ -77,6 +80,14 @@ echo "vcs_min_v = $&vcs_min"
 echo "vcs_x_v = $&csx3"
 echo "vcs_y_v = $&csy3"
 echo "vcs_z_v = $&csz3"
+
+* cascode saturation margin and the source target at the top symbol
+meas tran out3 avg out from=19.4n to=19.9n
+meas tran vdsat3 avg @m.xdut.xdac.xmmc.msky130_fd_pr__nfet_g5v0d10v5[vdsat] from=19.4n to=19.9n
+meas tran target3 avg xdut.vtarget from=19.4n to=19.9n
+let casc_margin = out3 - vcs_min - vdsat3
+echo "casc_margin_v = $&casc_margin"
+echo "vtarget_v = $&target3"
 
 * reference stacks against the slices: modulation reference with an on slice, bias reference with an off one
 meas tran csm avg xdut.xdac.sm from=19.4n to=19.9n

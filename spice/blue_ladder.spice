@@ -55,10 +55,13 @@ xcoredecap vdrv_x vdrv_y vdrv_z vg_bias vcasc dis vss core_decap
 xref vg_mod vrep vg_fol vbn en dis vdd vss drv_ref
 
 * bias and code mirrors
-xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vcasc vbn vanode en dis vdd vss bias_dac
+xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vcasc vbn vanode vtarget en dis vdd vss bias_dac
+
+* cascode-source target, independent of the resistor corner
+xcref vtarget vdd vss casc_ref
 
 * disable input and power-on hold
-xhold tx_disable iref vcasc en dis vdd vss tx_hold
+xhold tx_disable iref vcasc vtarget en dis vdd vss tx_hold
 
 * anode rail decoupling
 xdecap vanode vss anode_decap
@@ -66,7 +69,7 @@ xdecap vanode vss anode_decap
 * estimated wire loads outside the drawn core
 * Converter outputs run about 50 um of metal 2 to the drive inverters and the gate lines about
 * 50 um to the core's edge (10 fF), the vdrv lines reach the drive inverters and the decoupling
-* (30 fF), and the bias lines cross the macro (60 fF). Wiring inside out_core comes from its
+* (30 fF), the bias lines cross the macro (60 fF), and vtarget reaches bias_dac and tx_hold (30 fF). Wiring inside out_core comes from its
 * extraction.
 cw_onbx onb_x vss 10f
 cw_onby onb_y vss 10f
@@ -82,5 +85,6 @@ cw_rep vrep vss 30f
 cw_gmod vg_mod vss 60f
 cw_gbias vg_bias vss 60f
 cw_casc vcasc vss 60f
+cw_target vtarget vss 30f
 cw_vbn vbn vss 60f
 .ends blue_ladder

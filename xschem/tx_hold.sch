@@ -7,6 +7,7 @@ E {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=tx_disable}
 C {devices/ipin.sym} -400 -380 0 0 {name=p2 lab=iref}
 C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=vcasc}
+C {devices/ipin.sym} -400 -350 0 0 {name=p8 lab=vtarget}
 C {devices/opin.sym} -400 -340 0 0 {name=p4 lab=en}
 C {devices/opin.sym} -400 -320 0 0 {name=p5 lab=dis}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=vdd}
@@ -92,17 +93,18 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l50 lab=ref_bias}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l52 lab=vdd}
 T {10 uA into the scaled cascode, 0.2 V headroom at ss} 840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 800 0 0 {name=Mref_cascode L=0.5 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 800 0 0 {name=Mref_cascode L=0.5 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 0 {name=l53 lab=vcasc_ref}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l54 lab=vcasc_ref}
-C {devices/lab_pin.sym} 820 830 0 0 {name=l55 lab=ref_foot}
+C {devices/lab_pin.sym} 820 830 0 0 {name=l55 lab=vtarget}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l56 lab=vss}
-T {the output cascode at its on-slice density, 13 uA/um} 840 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=Rref W=1 L=92 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 970 0 0 {name=l57 lab=ref_foot}
-C {devices/lab_pin.sym} 800 1030 0 0 {name=l58 lab=vss}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=l59 lab=vss}
-T {the generator's resistor width; vcasc_ref sits 90 to 130 mV under vcasc} 820 940 0 0 0.2 0.2 {}
+T {the output cascode's law at 0.6 of its density, on the casc_ref target} 840 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=Mref_sink L=2 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 970 0 0 {name=l9101 lab=vtarget}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l9102 lab=iref}
+C {devices/lab_pin.sym} 820 1030 0 0 {name=l9103 lab=vss}
+C {devices/lab_pin.sym} 820 1000 0 0 {name=l9104 lab=vss}
+T {returns the 10 uA from the target node; vcasc_ref sits 100 to 130 mV under vcasc} 840 940 0 0 0.2 0.2 {}
 T {comparator, compare low once vcasc passes vcasc_ref} 1300 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=Mtail_casc L=1 W=6.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l60 lab=tail}
