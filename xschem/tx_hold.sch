@@ -181,12 +181,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=Csettle model=cap_mim_m3_1 
 C {devices/lab_pin.sym} 1800 570 0 0 {name=l108 lab=settle}
 C {devices/lab_pin.sym} 1800 630 0 0 {name=l109 lab=vss}
 T {0.5 pF} 1820 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 800 0 0 {name=Mreadyp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 800 0 0 {name=Mreadyp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 830 0 0 {name=l110 lab=casc_ready}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l111 lab=settle}
 C {devices/lab_pin.sym} 1820 770 0 0 {name=l112 lab=vdd}
 C {devices/lab_pin.sym} 1820 800 0 0 {name=l113 lab=vdd}
-T {output inverter} 1840 740 0 0 0.2 0.2 {}
+T {output inverter, 2 um to hold casc_ready at vdd when a tx_enable fall lifts the stack top} 1840 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=Mreadyn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 970 0 0 {name=l114 lab=casc_ready}
 C {devices/lab_pin.sym} 1780 1000 0 0 {name=l115 lab=settle}
@@ -212,24 +212,24 @@ C {devices/lab_pin.sym} 2180 400 0 0 {name=l127 lab=casc_ready}
 C {devices/lab_pin.sym} 2220 370 0 0 {name=l128 lab=vdd}
 C {devices/lab_pin.sym} 2220 400 0 0 {name=l129 lab=vdd}
 T {NAND} 2240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=Mnandna L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=Mnandna L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 570 0 0 {name=l130 lab=dis}
-C {devices/lab_pin.sym} 2180 600 0 0 {name=l131 lab=tx_enable}
+C {devices/lab_pin.sym} 2180 600 0 0 {name=l131 lab=casc_ready}
 C {devices/lab_pin.sym} 2220 630 0 0 {name=l132 lab=nand_a}
 C {devices/lab_pin.sym} 2220 600 0 0 {name=l133 lab=vss}
-T {NAND stack} 2240 540 0 0 0.2 0.2 {}
+T {casc_ready on top, so that its fall lifts no channel under a held gate, 0.5 um for little charge when lifted} 2240 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 800 0 0 {name=Mnandnb L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 770 0 0 {name=l134 lab=nand_a}
-C {devices/lab_pin.sym} 2180 800 0 0 {name=l135 lab=vdd_ok}
+C {devices/lab_pin.sym} 2180 800 0 0 {name=l135 lab=tx_enable}
 C {devices/lab_pin.sym} 2220 830 0 0 {name=l136 lab=nand_b}
 C {devices/lab_pin.sym} 2220 800 0 0 {name=l137 lab=vss}
 T {NAND stack} 2240 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1000 0 0 {name=Mnandnc L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 970 0 0 {name=l138 lab=nand_b}
-C {devices/lab_pin.sym} 2180 1000 0 0 {name=l139 lab=casc_ready}
+C {devices/lab_pin.sym} 2180 1000 0 0 {name=l139 lab=vdd_ok}
 C {devices/lab_pin.sym} 2220 1030 0 0 {name=l140 lab=vss}
 C {devices/lab_pin.sym} 2220 1000 0 0 {name=l141 lab=vss}
-T {NAND stack} 2240 940 0 0 0.2 0.2 {}
+T {NAND stack, vdd_ok at the foot, as it falls only with vdd} 2240 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 1200 0 0 {name=Menp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 1230 0 0 {name=l142 lab=en}
 C {devices/lab_pin.sym} 2180 1200 0 0 {name=l143 lab=dis}
