@@ -256,3 +256,53 @@ project's own configuration adds to the locked ones.
        blue_ladder/datasheet_runs.py; the file readers sit in blue_ladder/readers.py, below the fit
        and the model bench.
      - none (style); tests/test_readers.py checks the import order
+   * - The cascode-source target was a fixed current from iref across a res_high_po resistor, so
+       it followed the resistor corner. At ss_1v62_85C_rclow the cascode source was 0.176 V, the
+       step ratio 0.887, the smallest step 1.729 mA and the lower eye 0.4825 UI.
+     - high
+     - casc_ref makes the target as Vgs over R of a matched resistor pair, and bias_dac's replica
+       sits on it with a sink that returns its own current. The replica runs at the slice's Vds,
+       and the followers have their p-wells on their sources, so that the chain keeps its
+       current at 3.135 V (note "Cascode source at the low-resistor crossing").
+     - project rows cascode_headroom and cascode_margin, the step and eye rows at every corner;
+       ``make crossings`` at ss_1v62_85C_rclow (doc/crossings.md)
+   * - A target that follows a device's overdrive grows by about 1.2 from 0 to 85 C and cannot
+       stay between 0.25 V and about 0.295 V at 1.62 V and 85 C; a self-biased current has a
+       zero-current state.
+     - high
+     - casc_ref's Vgs device runs near its zero-temperature-coefficient current, and a weak
+       start-up leaves the zero-current state. The levels bench prints the cascode's Vds less its
+       Vdsat and the target.
+     - levels figures casc_margin_v and vtarget_v at every corner and crossing; project row
+       target_start in both supply orders and target_disabled from the disabled state
+   * - The disable bench held only the top symbol. Held at the lowest symbol the enable time was
+       2.48, 3.01 and 1.98 us at tt, ss and ff, since the modulation reference takes the whole
+       on-slice current while vg_bias rises.
+     - medium
+     - The disable bench runs at the lowest and at the top symbol, and the README and datasheet
+       give the larger enable time (note "Lowest level after a release").
+     - project rows enable_time, release_peak, disabled_vcsel_current and release_vcasc at both
+       symbols and every corner
+   * - Drive nodes rise above 1.98 V at every edge in operation at ff (2.0614 V on xon at a
+       turn-off), and no row held it.
+     - medium
+     - Three attempts aimed at the turn-off kicks (note "Drive nodes above vdd at ff").
+     - project row drive_stress on the slice_edges bench at every corner
+   * - powerup_stress stood at 2.014 V with vanode first, on tx_hold's tx_enable and vdd_ok at the
+       end of the vdd ramp.
+     - low
+     - The hold's NAND takes casc_ready at the top of its stack, so that its fall lifts no
+       channel under a held gate (note "Hold inputs kicked above vdd at power-up"). The row
+       is recorded out of reach with the six attempts on the drive's kicks.
+     - project row powerup_stress with its out_of_reach record
+   * - With the equaliser on, the taps would copy the modulation device while vg_bias lags after a
+       release, about 18 mA against 16 mA just after a rise to the top symbol.
+     - medium
+     - Open: the equaliser is not built yet (signoff/pending, row equaliser).
+     - none yet
+   * - The first release cannot be cut while the equaliser stands as a part not yet built, and the
+       tap drives will add edges to the drive's stress rows.
+     - medium
+     - The release moves to the end of the equaliser's work; ``signoff run --release`` is run now
+       and its verdicts are recorded.
+     - ``signoff run --release`` on each configuration, recorded in the README
