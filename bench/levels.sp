@@ -15,7 +15,7 @@ rsb_p sb_p inb_p 50
 rsb_n sb_n inb_n 50
 
 .save vdd i(vknee) i(vreturn) xdut.vg_fol xdut.vg_mod xdut.vdrv_x xdut.vdrv_y xdut.vdrv_z
-.save xdut.cs_x xdut.cs_y xdut.cs_z xdut.xdac.sm xdut.xdac.sb out xdut.vtarget
+.save xdut.cs_x xdut.cs_y xdut.cs_z xdut.xdac.sm xdut.xdac.sb out xdut.vtarget xdut.vcasc xdut.xhold.vcasc_ref
 * The slice cascodes are extracted devices with no stable names, so their Vdsat is read from
 * bias_dac's modulation reference cascode, a copy at the same density and gate voltage.
 .save @m.xdut.xdac.xmmc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
@@ -88,6 +88,12 @@ meas tran target3 avg xdut.vtarget from=19.4n to=19.9n
 let casc_margin = out3 - vcs_min - vdsat3
 echo "casc_margin_v = $&casc_margin"
 echo "vtarget_v = $&target3"
+
+* the hold's comparator margin, vcasc over its reference on the same target
+meas tran casc3 avg xdut.vcasc from=19.4n to=19.9n
+meas tran casc_ref3 avg xdut.xhold.vcasc_ref from=19.4n to=19.9n
+let hold_margin = 1e3*(casc3 - casc_ref3)
+echo "hold_margin_mv = $&hold_margin"
 
 * reference stacks against the slices: modulation reference with an on slice, bias reference with an off one
 meas tran csm avg xdut.xdac.sm from=19.4n to=19.9n
