@@ -55,3 +55,52 @@ The single delay inverter costs 0.025 UI of the lower eye at ss, and the smalles
 The row stays open at ff. The remaining kicks sit on nodes that the fast main-path edge of xon lifts at each turn-on (nor_mid, drive_s, nh1, and drive_b through the NAND), and they would shrink only with a slower xon. A scratch copy with the input inverter's pfet at 4 um and the helper path's first nfet at 3 um brought nor_mid to 2.0016 V in the powerup bench but moved turn-on against turn-off at ss from 9.5 to 17.4 ps, so it is not adopted. The row is met at tt and ss (1.890 and 1.734 V).
 
 With the encoder change of note "Spread of the X, Y and Z slice delays" and tx_hold in place, `signoff run --release signoff/blue_ladder.toml` on 384df86 reads 2.009 V with vdd first (nor_mid of the Y drive) and 2.014 V with vanode first, where the highest nodes are tx_hold's tx_enable and vdd_ok, 2.014 V within 2 ns of the end of the vdd ramp as the hold's NAND switches (read from the run's powerup.raw, not traced further), and 1.867 and 1.727 V at tt and ss. The eyes at ss are 0.595, 0.7025 and 0.625 UI on the extracted core.
+
+## Kicks in operation
+
+The slice_edges bench holds the same 1.98 V on every internal node of the three drive inverters while one slice at a time switches (row drive_stress). It reads 2.0612 V at ff_1v98_85C, on xon of the Z drive 238 ps after the Z turn-off, and is met at tt_1v80_27C and ss_1v62_0C (1.7278 V at ss). At ff the nodes above 1.98 V are xon at turn-off (2.055 to 2.061 V), nor_mid at turn-on (2.059 to 2.060 V), nw2 at turn-off (2.034 V), drive_s at turn-on (2.028 V), and drive_h, nh1 and drive_b within 8 mV of 1.98 V.
+
+### Share of each source
+
+A scratch copy of the slice_edges run folder at ff had a 0 V source on every device terminal tied to a drive node, and the charge each terminal put into the node was integrated from the node's last minimum before the kick to its peak. A positive charge drives the kick, and a negative one is taken up by a gate or returned through a conducting device.
+
+| Node and edge | Charge driving the kick | Charge taken up |
+|---|---|---|
+| xon, Z turn-off (1.977 to 2.061 V) | Minp 2.12 fC, Minn 0.33 fC | the six gates on xon, 2.45 fC (about 29 fF) |
+| nw2, Z turn-off (1.975 to 2.034 V) | Mnandpb's gate (drive_b rising) 1.14 fC, Mnorpb's gate (nor_mid rising) 0.59 fC, Mdelayn 0.26 fC | Mdelaycap 1.01 fC, Mdelayp 0.43 fC, the NAND and NOR nfets 0.55 fC |
+| nor_mid, X turn-on (1.978 to 2.060 V) | Mnorpa 2.28 fC | Mnorpb into drive_s, 2.28 fC |
+
+The kick on xon is the input pfet letting go as onb rises. Its channel and overlap charge reach xon before Minn pulls it down, and xon peaks when onb is near 1 V. The converter's edge (35 ps from 10 to 90 %) sets how fast that happens. With an ideal copy of onb driving the Z drive through an RC, and 14 fF in place of the drive on the converter's output, xon peaked at 2.0615 V with no RC, 2.0472 V at 10 ps, 2.0419 V at 20 ps and 2.0328 V at 40 ps, while nw2 stayed at 2.033 V. The kick on nw2 is 57 % drive_b and 30 % nor_mid rising under the gates of the NAND's and NOR's nw2 pfets, and it does not depend on the converter.
+
+Single changes in the same kind of scratch copy at ff read as follows.
+
+| Change | xon | nor_mid | nw2 | drive_s | on_off_ps |
+|---|---|---|---|---|---|
+| none | 2.0612 | 2.0603 | 2.0336 | 2.0279 | 3.59 |
+| Minn 4 to 8 um | 2.0604 | 2.0570 | 2.0341 | 2.0276 | 15.30 |
+| Minp 8 to 6 um, Minn 4 to 6 um | 2.0511 | 2.0471 | 2.0339 | 2.0258 | 19.72 |
+| Minp 8 to 4 um, NOR stack turned over | 2.0405 | 2.0739 | 2.0207 | 2.0904 | 47.24 |
+| Minp's gate through about 1 kOhm | 2.0151 | 2.0553 | 2.0336 | 2.0270 | 8.70 |
+| Minp's gate through about 8 kOhm | 1.9979 | 2.0306 | 2.0324 | 2.0180 | 51.55 |
+| Mnandpb 24 to 12 um | 2.0612 | 2.0605 | 2.0242 | 2.0282 | 3.55 |
+| Mdelaycap 4 to 8 um | 2.0611 | 2.0603 | 2.0247 | 2.0278 | 3.62 |
+| Mnorpa 8 to 4 um | 2.0652 | 2.0410 | 2.0339 | 2.0163 | 5.23 |
+
+A resistor in Minp's gate removes the xon kick, but alone it delays turn-on as much as turn-off. A bypass nfet across it, gated by nh1, keeps the turn-on edge. A bypass gated by drive_b, or a transmission gate with a pfet on xon, did no better, since the lag at turn-on comes from the bypass conducting only once onb is a threshold below its gate. Halving Mnandpb moves the nw2 kick onto drive_b at turn-on (2.017 V).
+
+### Recorded attempts
+
+Each figure is drive_max_v of `signoff sim signoff/blue_ladder.toml slice_edges --corner ff_1v98_85C -j 1` on the extracted core, with on_off_ps and skew_ps of the same bench at ss_1v62_0C. The node figures come from scratch copies of the same netlist.
+
+| Attempt | drive_max_v at ff | Highest node | on_off_ps at ss | skew_ps at ss |
+|---|---|---|---|---|
+| none | 2.0612 V | xon, turn-off | 6.66 | 5.87 |
+| 1, NOR stack turned over (doc/attempts/drive_stress_1.md) | 2.1197 V | drive_s, turn-on | 9.86 | 5.88 |
+| 2, Minp's gate through about 4 kOhm with an nh1 bypass (doc/attempts/drive_stress_2.md) | 2.0603 V | nor_mid, turn-on | 22.19 | 5.92 |
+| 3, as 2 at about 2 kOhm, Mdelaycap 8 um, Mnorpa 4 um (doc/attempts/drive_stress_3.md) | 2.0408 V | nor_mid, turn-on | 16.85 | 6.07 |
+
+Attempt 1 took nor_mid off nw2 (2.021 V) but put Mnorpa's release at turn-on onto drive_s. Attempt 2 brought xon to 2.000 V and left the row on the turn-on kick of nor_mid. Attempt 3 meets the slice rows at tt, ss and ff, the eyes at ss are 0.6675, 0.73 and 0.5925 UI, and the powerup figure at ff with vdd first is 2.005 V in a scratch copy. Its powerup run stops, because the new node onb_p of each drive is not in the bench's list of saved 1.8 V nodes, so it is not adopted and drive_inv stays as it was.
+
+### Status
+
+drive_stress is met at tt and ss and stays open at ff at 2.0612 V, with the three attempts recorded as out of reach. The turn-off kick on xon can be taken out by slowing Minp alone, and the kick on nw2 can be halved with more load on nw2. The turn-on kicks on nor_mid and drive_s remain 40 to 60 mV above vdd. They come from the NOR's xon pfet letting go into a node that only a second pfet and the strong pull-down's gate hold, and every change tried moved that charge to the next node rather than removing it. Attempt 3 can be taken up once the powerup bench saves onb_p.
