@@ -1,14 +1,15 @@
 blue_ladder disable and release
 .include ../spice/blue_ladder.spice
 .include harness.spice
-.param bias_code=10 mod_code=10
+.param bias_code=10 mod_code=10 symbol=3
 
-* top symbol held, AB = 10, 50 ohm legs
+* symbol held, 0 to 3 in Gray code (AB = 00, 01, 11, 10), 50 ohm legs
+.param a_bit={floor(symbol/2)} b_bit={abs(floor(symbol/2) - symbol + 2*floor(symbol/2))}
 vhigh input_high 0 {vdd}
-va_p input_high sa_p 0
-va_n input_high sa_n 0.4
-vb_p input_high sb_p 0.4
-vb_n input_high sb_n 0
+va_p input_high sa_p {0.4*(1 - a_bit)}
+va_n input_high sa_n {0.4*a_bit}
+vb_p input_high sb_p {0.4*(1 - b_bit)}
+vb_n input_high sb_n {0.4*b_bit}
 rsa_p sa_p ina_p 50
 rsa_n sa_n ina_n 50
 rsb_p sb_p inb_p 50

@@ -163,31 +163,33 @@ def model_texts():
 
 
 DISABLE_LEVEL = 16e-3
+DISABLE_LOWEST_LEVEL = 10e-3
+DISABLE_LOWEST_RAMP = 2.6e-6
 DISABLE_EVENTS = {"first_release": 0.2e-6, "hold": 3.0e-6, "assertion": 12e-6, "release": 14e-6, "end": 24e-6}
 DISABLE_RAMP = 1e-6
 DISABLE_FALL = 100e-9
 DISABLE_VCASC = 1.48
 
 
-def disable_waveform(first_peak=1.0, second_peak=1.0, vcasc_lag=0.0):
+def disable_waveform(first_peak=1.0, second_peak=1.0, vcasc_lag=0.0, level=DISABLE_LEVEL, ramp=DISABLE_RAMP):
     """Return the columns of a disable run with linear ramps and triangular overshoots.
 
-    After each release the current ramps from zero to the level in 1 us, then rises to peak
-    times the level over 50 ns and returns to the level over another 50 ns. It falls to zero in
-    100 ns after the assertion. vcasc sits vcasc_lag under its settled value at the first
-    release of the hold.
+    After each release the current ramps from zero to the level in the ramp time, then rises to
+    peak times the level over 50 ns and returns to the level over another 50 ns. It falls to
+    zero in 100 ns after the assertion. vcasc sits vcasc_lag under its settled value at the
+    first release of the hold.
     """
     events = DISABLE_EVENTS
     times, currents = [0.0], [0.0]
     for start, peak in ((events["hold"], first_peak), (events["release"], second_peak)):
-        top = start + DISABLE_RAMP
+        top = start + ramp
         times += [start, top, top + 50e-9, top + 100e-9]
-        currents += [0.0, DISABLE_LEVEL, peak * DISABLE_LEVEL, DISABLE_LEVEL]
+        currents += [0.0, level, peak * level, level]
         if start == events["hold"]:
             times += [events["assertion"], events["assertion"] + DISABLE_FALL]
-            currents += [DISABLE_LEVEL, 0.0]
+            currents += [level, 0.0]
     times.append(events["end"])
-    currents.append(DISABLE_LEVEL)
+    currents.append(level)
     pin_times = [0.0, events["first_release"], events["first_release"] + 10e-9, events["assertion"],
                  events["assertion"] + 10e-9, events["release"], events["release"] + 10e-9, events["end"]]
     enable_times = [0.0, events["hold"], events["hold"] + 1e-9, events["assertion"], events["assertion"] + 1e-9,
@@ -213,6 +215,7 @@ def disable_texts():
     texts = {
         "disable_first_peak.txt": disable_text(disable_waveform(first_peak=1.2, second_peak=1.02, vcasc_lag=0.08)),
         "disable_second_peak.txt": disable_text(disable_waveform(first_peak=1.05, second_peak=1.15)),
+        "disable_lowest_level.txt": disable_text(disable_waveform(level=DISABLE_LOWEST_LEVEL, ramp=DISABLE_LOWEST_RAMP)),
     }
     whole = texts["disable_first_peak.txt"].splitlines(keepends=True)
     texts["disable_truncated.txt"] = "".join(whole[:len(whole) // 2]) + whole[len(whole) // 2][:25] + "\n"

@@ -49,6 +49,20 @@ def test_times(tmp_path, capsys):
     assert values["on_time_us"] == pytest.approx(1e6 * on, abs=0.06)
 
 
+def test_lowest_level(tmp_path, capsys):
+    values = figures(tmp_path, "disable_lowest_level.txt", capsys)
+    assert values["level_ma"] == pytest.approx(1e3 * cases.DISABLE_LOWEST_LEVEL, rel=1e-3)
+    assert values["release_peak_ratio"] == pytest.approx(1.0, abs=1e-3)
+
+    # the band is 5 % of the lower level, so the slower ramp enters it 2.47 us after the release
+    on = 0.95 * cases.DISABLE_LOWEST_RAMP - PIN_EDGE
+    assert 1e6 * on - 0.06 < values["on_time_us"] <= 1e6 * on + 1e-3
+
+    # 10 mA falls to zero in 100 ns, so it passes 1 mA 90 ns after the edge starts
+    off = cases.DISABLE_FALL * (1 - 1e-3 / cases.DISABLE_LOWEST_LEVEL) - PIN_EDGE
+    assert values["off_time_us"] == pytest.approx(1e6 * off, abs=1e-3)
+
+
 def test_vcasc_and_currents(tmp_path, capsys):
     values = figures(tmp_path, "disable_first_peak.txt", capsys)
     assert values["vcasc_release_mv"] == pytest.approx(80.0, abs=1e-6)
