@@ -14,7 +14,7 @@ vanodesupply vanode 0 {vanode}
 .include codes.spice
 
 xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vcasc vbn vanode vtarget vdd 0 vdd 0 bias_dac
-xcref vtarget vdd 0 casc_ref
+xcref vtarget vanode vdd 0 casc_ref
 
 * the three slices of out_core with their decoupling, cathode held at 0.8 V, followers off
 vout out 0 0.8

@@ -15,7 +15,7 @@ rsa_n sa_n ina_n 50
 rsb_p sb_p inb_p 50
 rsb_n sb_n inb_n 50
 
-.save i(vknee) i(vsupply) tx_disable xdut.en xdut.vcasc
+.save i(vknee) i(vsupply) tx_disable xdut.en xdut.vcasc xdut.vtarget
 
 .control
 set num_threads=1
@@ -30,6 +30,17 @@ alter @vanodesupply[pwl] = [ 0 0 2u 0 2.1u $&vanode_final ]
 alter @vtxdisable[pwl] = [ 0 $&vdd_final 0.2u $&vdd_final 0.21u 0 12u 0 12.01u $&vdd_final 14u $&vdd_final 14.01u 0 ]
 
 tran 1n 24u 0 5n
+
+* lowest cascode-source target from 4 us on (the anode rail is up at 2.1 us and casc_ref feeds vtarget
+* from it, in up to 1 us at ss), disabled at the start, through the assertion and after
+* both releases; casc_ref has no disable input and must never fall to its zero-current state
+let target_min = -1
+meas tran target_min min xdut.vtarget from=4u to=24u
+if target_min > 0
+  echo "target_min_v = $&target_min"
+else
+  echo "disable: the target measure failed"
+end
 
 * write the waveform for the post script and the datasheet
 let ivcsel = i(vknee)

@@ -12,7 +12,10 @@ vreturn vssm 0 0
 * code pins
 .include codes.spice
 
-xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vcasc vbn vanode vdd 0 vdd 0 bias_dac
+xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vcasc vbn vanode vtarget vdd 0 vdd 0 bias_dac
+
+* cascode-source target
+xcref vtarget vanode vdd 0 casc_ref
 
 * loop broken at vg_fol: DC closes through the choke, AC enters through the coupling cap
 xota vg_mod vrep vg_fol_ota vbn vdd 0 vdd 0 drv_ref

@@ -18,9 +18,9 @@ rsb_n sb_n inb_n 50
 .save i(vknee) ina_p ina_n inb_p inb_n
 
 * internal nodes of the three drive inverters, for the 1.8 V stress
-.save xdut.xdrivex.xon xdut.xdrivex.nh1 xdut.xdrivex.drive_h xdut.xdrivex.nw2 xdut.xdrivex.drive_b xdut.xdrivex.nand_mid xdut.xdrivex.nor_mid xdut.xdrivex.drive_s xdut.xdrivex.sink
-+ xdut.xdrivey.xon xdut.xdrivey.nh1 xdut.xdrivey.drive_h xdut.xdrivey.nw2 xdut.xdrivey.drive_b xdut.xdrivey.nand_mid xdut.xdrivey.nor_mid xdut.xdrivey.drive_s xdut.xdrivey.sink
-+ xdut.xdrivez.xon xdut.xdrivez.nh1 xdut.xdrivez.drive_h xdut.xdrivez.nw2 xdut.xdrivez.drive_b xdut.xdrivez.nand_mid xdut.xdrivez.nor_mid xdut.xdrivez.drive_s xdut.xdrivez.sink
+.save xdut.xdrivex.xon xdut.xdrivex.nh1 xdut.xdrivex.drive_h xdut.xdrivex.nw2 xdut.xdrivex.drive_b xdut.xdrivex.nand_mid xdut.xdrivex.nor_mid xdut.xdrivex.drive_s xdut.xdrivex.sink xdut.xdrivex.onb_p
++ xdut.xdrivey.xon xdut.xdrivey.nh1 xdut.xdrivey.drive_h xdut.xdrivey.nw2 xdut.xdrivey.drive_b xdut.xdrivey.nand_mid xdut.xdrivey.nor_mid xdut.xdrivey.drive_s xdut.xdrivey.sink xdut.xdrivey.onb_p
++ xdut.xdrivez.xon xdut.xdrivez.nh1 xdut.xdrivez.drive_h xdut.xdrivez.nw2 xdut.xdrivez.drive_b xdut.xdrivez.nand_mid xdut.xdrivez.nor_mid xdut.xdrivez.drive_s xdut.xdrivez.sink xdut.xdrivez.onb_p
 
 .control
 set num_threads=1
@@ -88,7 +88,7 @@ echo "toff_z_ps = $&toff_z"
 
 * highest voltage on a drive inverter's internal node over the run
 let drive_max = 0
-foreach node xdut.xdrivex.xon xdut.xdrivex.nh1 xdut.xdrivex.drive_h xdut.xdrivex.nw2 xdut.xdrivex.drive_b xdut.xdrivex.nand_mid xdut.xdrivex.nor_mid xdut.xdrivex.drive_s xdut.xdrivex.sink xdut.xdrivey.xon xdut.xdrivey.nh1 xdut.xdrivey.drive_h xdut.xdrivey.nw2 xdut.xdrivey.drive_b xdut.xdrivey.nand_mid xdut.xdrivey.nor_mid xdut.xdrivey.drive_s xdut.xdrivey.sink xdut.xdrivez.xon xdut.xdrivez.nh1 xdut.xdrivez.drive_h xdut.xdrivez.nw2 xdut.xdrivez.drive_b xdut.xdrivez.nand_mid xdut.xdrivez.nor_mid xdut.xdrivez.drive_s xdut.xdrivez.sink
+foreach node xdut.xdrivex.xon xdut.xdrivex.nh1 xdut.xdrivex.drive_h xdut.xdrivex.nw2 xdut.xdrivex.drive_b xdut.xdrivex.nand_mid xdut.xdrivex.nor_mid xdut.xdrivex.drive_s xdut.xdrivex.sink xdut.xdrivex.onb_p xdut.xdrivey.xon xdut.xdrivey.nh1 xdut.xdrivey.drive_h xdut.xdrivey.nw2 xdut.xdrivey.drive_b xdut.xdrivey.nand_mid xdut.xdrivey.nor_mid xdut.xdrivey.drive_s xdut.xdrivey.sink xdut.xdrivey.onb_p xdut.xdrivez.xon xdut.xdrivez.nh1 xdut.xdrivez.drive_h xdut.xdrivez.nw2 xdut.xdrivez.drive_b xdut.xdrivez.nand_mid xdut.xdrivez.nor_mid xdut.xdrivez.drive_s xdut.xdrivez.sink xdut.xdrivez.onb_p
   let level = vecmax(v($node))
   if level > drive_max
     let drive_max = level

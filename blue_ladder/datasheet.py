@@ -38,6 +38,9 @@ EYE_CORNERS = ("tt", "ss")
 PROCESSES = ("tt", "ss", "ff")
 PNG_LIMIT = 60_000
 
+# the symbols that the disable bench holds, as its rows sweep them
+DISABLE_SYMBOLS = ((0, "lowest"), (3, "top"))
+
 # what the disable bench prints, with the unit and heading of each column
 DISABLE_COLUMNS = (("level_ma", "mA", "Settled level"), ("off_time_us", "us", "Disable time"),
                    ("disabled_vcsel_ua", "uA", "Disabled VCSEL current"),
@@ -614,20 +617,41 @@ def pin_edges(run, path):
 
 def section_disable(config, printed, edges, picture, command):
     rows = []
+    enable = []
     for corner in config.corners:
-        figures, log = printed[corner]
-        rows.append([corner] + [f"no value ({log})" if name not in figures
-                                else f"{format_number(figures[name])} {unit}".rstrip()
-                                for name, unit, _ in DISABLE_COLUMNS])
+        for symbol, label in DISABLE_SYMBOLS:
+            figures, log = printed[symbol][corner]
+            if "on_time_us" in figures:
+                enable.append((figures["on_time_us"], corner, label))
+            rows.append([corner, label] + [f"no value ({log})" if name not in figures
+                                           else f"{format_number(figures[name])} {unit}".rstrip()
+                                           for name, unit, _ in DISABLE_COLUMNS])
     (first, second), (assertion,) = edges
+    lags = [printed[0][corner][0]["on_time_us"] - printed[3][corner][0]["on_time_us"]
+            for corner in config.corners
+            if "on_time_us" in printed[0][corner][0] and "on_time_us" in printed[3][corner][0]]
+    lag_text = (f", {format_number(min(lags))} to {format_number(max(lags))} us after the top one over "
+                "the corners. " if lags else ". ")
+    if enable:
+        slowest = max(enable)
+        enable_text = (f"The enable time of the macro is the larger of the two symbols' times: "
+                       f"{format_number(slowest[0])} us, at {slowest[1]} with the {slowest[2]} symbol held. ")
+    else:
+        enable_text = "No enable time was printed, so the macro's enable time is not given here. "
     return "\n".join([
         f"![VCSEL current through the disable run at tt]({picture.name})",
         "",
-        "The disable bench holds the top symbol at the inputs with codes 1010. tx_disable starts high "
-        f"and falls at {first:g} us, before the anode rail rises, so that the first release is the "
-        f"power-on hold's own. It rises at {assertion:g} us and falls again at {second:g} us. The plot "
-        "gives the VCSEL current through the whole run at tt, with tx_disable and the internal enable "
-        "on the right-hand axis.",
+        "The disable bench holds one symbol at the inputs with codes 1010, once the lowest and once the "
+        f"top. tx_disable starts high and falls at {first:g} us, before the anode rail rises, so that "
+        f"the first release is the power-on hold's own. It rises at {assertion:g} us and falls again at "
+        f"{second:g} us. The plot gives the VCSEL current through both runs at tt, with tx_disable and "
+        "the internal enable of the top-symbol run on the right-hand axis.",
+        "",
+        "After a release the mirror lines rise from vss. The master's gates come down first, then the "
+        "reference diodes, and vg_bias, which carries most of the decoupling, arrives last. The top "
+        "symbol is the sum of the bias and modulation lines, and the modulation reference makes up for "
+        "a late vg_bias there, so it settles first. The lowest symbol is the bias-split current alone "
+        "and settles as vg_bias does" + lag_text + enable_text,
         "",
         "The settled level is the mean VCSEL current over the last 1.5 us of the run, which the bench "
         "holds to within 0.25 % of the mean over the 1.5 us before the assertion. The disable time runs "
@@ -639,7 +663,7 @@ def section_disable(config, printed, edges, picture, command):
         "hold release is timed from the first fall of tx_disable. The figures are those that the "
         f"disable bench printed in the extracted sign-off (`{command}`).",
         "",
-        *table(("Corner", *(heading for _, _, heading in DISABLE_COLUMNS)), rows),
+        *table(("Corner", "Symbol held", *(heading for _, _, heading in DISABLE_COLUMNS)), rows),
         "",
     ])
 
@@ -805,18 +829,23 @@ def plot_startup(pyplot, runs, path, description):
     save_plot(pyplot, figure, path, description)
 
 
-def plot_disable(pyplot, run, edges, path, description):
-    time, current, vtx, ven = run[:4]
+def plot_disable(pyplot, runs, edges, path, description):
+    """Plot the VCSEL current of the disable runs at tt, one for each symbol held, and the pins."""
     (first, second), (assertion,) = edges
     figure, axis = pyplot.subplots(figsize=(10, 3.4))
-    axis.plot(time * 1e6, current * 1e3, color="tab:blue", linewidth=1.0, label="VCSEL current")
+    colours = {"lowest": "tab:green", "top": "tab:blue"}
+    for label, run in runs.items():
+        time, current = run[:2]
+        axis.plot(time * 1e6, current * 1e3, color=colours[label], linewidth=1.0,
+                  label=f"VCSEL current, {label} symbol")
+    time, _, vtx, ven = runs["top"][:4]
     pins = axis.twinx()
     pins.plot(time * 1e6, vtx, color="0.5", linewidth=0.8, linestyle="--", label="tx_disable")
     pins.plot(time * 1e6, ven, color="tab:orange", linewidth=0.8, linestyle=":", label="internal enable")
     pins.set_ylabel("tx_disable and enable (V)")
     axis.set_ylabel("VCSEL current (mA)")
-    axis.set_title(f"tt, top symbol held, tx_disable low at {first:g} us, high at {assertion:g} us and "
-                   f"low again at {second:g} us", fontsize=9)
+    axis.set_title(f"tt, lowest and top symbol held, tx_disable low at {first:g} us, high at "
+                   f"{assertion:g} us and low again at {second:g} us", fontsize=9)
     finish_axis(axis, "time (us)", legend=False)
     axis.legend(handles=axis.lines + pins.lines, fontsize=8, loc="center right")
     save_plot(pyplot, figure, path, description)
@@ -852,15 +881,18 @@ def startup_section(pyplot, config, description, run, missing):
     if "disable" not in config.benches:
         return "Start-up", startup
 
-    # the disable bench's runs sit in the folder of its first row's settings
-    rows = bench_rows(config, "disable")
-    at = rows[0].at if rows else {}
-    waveform = need(run_folder("disable", tt, at) / disable.WAVEFORM)
-    run_tt = readers.read_columns(waveform, disable.COLUMNS)
-    edges = pin_edges(run_tt, waveform)
-    plot_disable(pyplot, run_tt, edges, DISABLE_PNG,
-                 description + f" Run: {run}, spec/disable/{at_folder(tt, at)}")
-    printed = read_post(config, "disable", at, [name for name, _, _ in DISABLE_COLUMNS], missing)
+    # the disable bench's runs, one folder for each symbol held
+    runs = {}
+    edges = None
+    for symbol, label in DISABLE_SYMBOLS:
+        waveform = need(run_folder("disable", tt, {"symbol": symbol}) / disable.WAVEFORM)
+        runs[label] = readers.read_columns(waveform, disable.COLUMNS)
+        edges = pin_edges(runs[label], waveform)
+    plot_disable(pyplot, runs, edges, DISABLE_PNG,
+                 description + f" Run: {run}, spec/disable/{tt}_symbol_*")
+    printed = {symbol: read_post(config, "disable", {"symbol": symbol},
+                                 [name for name, _, _ in DISABLE_COLUMNS], missing)
+               for symbol, _ in DISABLE_SYMBOLS}
     return "Disable and start-up", section_disable(config, printed, edges, DISABLE_PNG, run) + "\n" + startup
 
 

@@ -270,17 +270,21 @@ project's own configuration adds to the locked ones.
        stay between 0.25 V and about 0.295 V at 1.62 V and 85 C; a self-biased current has a
        zero-current state.
      - high
-     - casc_ref's Vgs device runs near its zero-temperature-coefficient current, and a weak
-       start-up leaves the zero-current state. The levels bench prints the cascode's Vds less its
-       Vdsat and the target.
+     - casc_ref's Vgs device runs near weak inversion, where its Vgs moves little with
+       temperature and process, and a weak start-up leaves the zero-current state. Its output
+       leg runs from the anode rail, so that the reference stays up while disabled within the
+       vdd current row, and its resistors are drawn from one unit (note "casc_ref's vdd current
+       while disabled, and its spread over process"). The levels bench prints the cascode's Vds
+       less its Vdsat and the target.
      - levels figures casc_margin_v and vtarget_v at every corner and crossing; project row
-       target_start in both supply orders and target_disabled from the disabled state
+       target_start in both supply orders, target_disabled from the disabled state, and
+       disabled_vdd_current at both symbols
    * - The disable bench held only the top symbol. Held at the lowest symbol the enable time was
        2.48, 3.01 and 1.98 us at tt, ss and ff, since the modulation reference takes the whole
        on-slice current while vg_bias rises.
      - medium
      - The disable bench runs at the lowest and at the top symbol, and the README and datasheet
-       give the larger enable time (note "Lowest level after a release").
+       give the larger enable time (note "Slow lowest symbol after a release").
      - project rows enable_time, release_peak, disabled_vcsel_current and release_vcasc at both
        symbols and every corner
    * - Drive nodes rise above 1.98 V at every edge in operation at ff (2.0614 V on xon at a

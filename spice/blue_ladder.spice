@@ -58,7 +58,7 @@ xref vg_mod vrep vg_fol vbn en dis vdd vss drv_ref
 xdac iref bias_0 bias_1 bias_2 bias_3 mod_0 mod_1 mod_2 mod_3 vg_bias vg_mod vcasc vbn vanode vtarget en dis vdd vss bias_dac
 
 * cascode-source target, independent of the resistor corner
-xcref vtarget vdd vss casc_ref
+xcref vtarget vanode vdd vss casc_ref
 
 * disable input and power-on hold
 xhold tx_disable iref vcasc vtarget en dis vdd vss tx_hold

@@ -14,9 +14,20 @@ C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Minp L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l2 lab=xon}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 lab=onb}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 lab=onb_p}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l4 lab=vdd}
-T {input inverter, the only load on onb} 40 -420 0 0 0.2 0.2 {}
+T {input inverter; its pfet gate comes through Rinp, so it lets go of xon slowly at turn-off} 40 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -300 -250 0 0 {name=Rinp W=0.69 L=4.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -300 -280 0 0 {name=l103 lab=onb}
+C {devices/lab_pin.sym} -300 -220 0 0 {name=l104 lab=onb_p}
+C {devices/lab_pin.sym} -320 -250 0 0 {name=l105 lab=vss}
+T {about 2 kOhm: at turn-off xon falls through Minn before Minp's release reaches it, which was the kick above vdd} -280 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -130 0 0 {name=Minbyp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -280 -160 0 0 {name=l106 lab=onb_p}
+C {devices/lab_pin.sym} -280 -100 0 0 {name=l107 lab=onb}
+C {devices/lab_pin.sym} -320 -130 0 0 {name=l108 lab=nh1}
+C {devices/lab_pin.sym} -280 -130 0 0 {name=l109 lab=vss}
+T {bypass of Rinp, on while nh1 is high, so turn-on reaches Minp's gate at once} -260 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=Minn L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l5 lab=xon}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l6 lab=vss}
@@ -55,12 +66,12 @@ C {devices/lab_pin.sym} 920 -330 0 0 {name=l29 lab=nw2}
 C {devices/lab_pin.sym} 920 -270 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l31 lab=nh1}
 C {devices/lab_pin.sym} 920 -300 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=Mdelaycap L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=Mdelaycap L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -330 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 1220 -270 0 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l35 lab=nw2}
 C {devices/lab_pin.sym} 1220 -300 0 0 {name=l36 lab=vss}
-T {MOS load of about 17 fF with nw2 high: sets the delay with the NAND and NOR gates, and takes the kick of nh1 at turn-off} 1240 -320 0 0 0.2 0.2 {}
+T {MOS load of about 34 fF with nw2 high: sets the delay with the NAND and NOR gates, and takes the kicks of drive_b and nor_mid at turn-off} 1240 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Mnandpa L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l50 lab=drive_b}
@@ -83,12 +94,12 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l61 lab=nand_mid}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l62 lab=vss}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l63 lab=nw2}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=Mnorpa L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=Mnorpa L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -130 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 520 -70 0 0 {name=l66 lab=nor_mid}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l67 lab=xon}
 C {devices/lab_pin.sym} 520 -100 0 0 {name=l68 lab=vdd}
-T {NOR: strong pull-down once the delay has seen turn-off} 540 -120 0 0 0.2 0.2 {}
+T {NOR: strong pull-down once the delay has seen turn-off; the xon pfet at 4 um, since its release at turn-on lifts nor_mid} 540 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=Mnorpb L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l69 lab=nor_mid}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l70 lab=drive_s}

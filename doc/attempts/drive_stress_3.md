@@ -14,6 +14,6 @@ Result: drive_max_v 2.0408 V at ff_1v98_85C against at most 1.98 V (2.0612 V bef
 
 The eyes at ss are 0.6675, 0.73 and 0.5925 UI (0.595, 0.7025 and 0.625 UI before), with no symbol error. The powerup bench stopped in its post script, since the new node onb_p of each drive is not in the bench's list of saved 1.8 V nodes. With the three onb_p nodes added to the `.save` line of a scratch copy of that run folder, v18_max_v read 2.005 V on nor_mid of the Y drive (2.009 V before).
 
-Not adopted. It is the best of the three and keeps the rows that were run, but it cannot be kept while the powerup bench cannot measure it. It needs xdut.xdrivex.onb_p, xdut.xdrivey.onb_p and xdut.xdrivez.onb_p in the saved nodes of bench/powerup.sp and in the drive node list of bench/slice_edges.sp. The upper eye at ss also loses 0.0325 UI.
+Adopted, as the best of the three. The powerup bench now saves xdut.xdrivex.onb_p, xdut.xdrivey.onb_p and xdut.xdrivez.onb_p with the other 1.8 V nodes, and the slice_edges bench adds them to its drive node list. With casc_ref on the anode rail (note "casc_ref's vdd current while disabled, and its spread over process"), the same benches on that tree read drive_max_v 2.0408 V at ff_1v98_85C, 1.8629 V at tt and 1.6840 V at ss, and v18_max_v 2.0049 V (vdd first) and 2.0045 V (vanode first) at ff_1v98_85C; the prbs bench reads eyes of 0.6625, 0.7275 and 0.585 UI at ss_1v62_0C and 0.55, 0.695 and 0.5275 UI at ss_1v62_85C_rclow. The row stays unmet at ff, recorded out of reach with these three attempts.
 
 Analysis: note "Drive nodes above vdd at ff" (doc/failures/drive_nodes_above_vdd.md), section "Kicks in operation".

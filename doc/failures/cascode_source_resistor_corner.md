@@ -24,15 +24,15 @@ Both the resistor law and the chain's headroom cost about 0.1 V each, and the re
 
 ## Fix
 
-- **casc_ref**, a new cell, makes the target. An nfet_01v8 (2/1 um) runs at 15 uA, near its zero-temperature-coefficient current, and a Vgs-over-R loop holds the current through its 160-square resistor at Vgs/R. Seven times that current (about 110 uA) flows into a matched 6.9-square resistor, so vtarget is 7 x Vgs x RC/R and does not follow the resistor corner. A weak start-up pulls the loop out of its zero-current state, and the cell runs from vdd with no disable input, so the target stays up while the macro is disabled.
+- **casc_ref**, a new cell, makes the target. A Vgs-over-R loop holds the current through its resistor at Vgs/R of an nfet_01v8, and a multiple of that current flows into a matched resistor, so vtarget is a multiple of Vgs x RC/R and does not follow the resistor corner. A weak start-up pulls the loop out of its zero-current state, and the cell has no disable input, so the target stays up while the macro is disabled. Its first sizes ran wholly from vdd; the sizes it has now, with the output leg on the anode rail, are in note "casc_ref's vdd current while disabled, and its spread over process".
 - In bias_dac the replica diode now sits on vtarget, and a 5.2/2 um copy of iref returns the chain's 65 uA from that node, so the matched resistor carries the reference current alone.
 - An lvt diode (12/0.5 um) over the replica diode takes its Vds down to about 0.4 V, near that of a slice cascode when out is lowest.
 - Both g5v0d10v5 followers have their isolated p-wells on their sources, which takes vb down to 2.15 to 2.45 V and keeps the chain's pfet saturated at 3.135 V.
 - tx_hold's reference diode sits on vtarget too, at 0.6 of the on-slice density, with its own 10 uA return. vcasc_ref follows the same law as vcasc and sits 102 to 128 mV under it.
 
-## Results
+## Results of the first sizes
 
-From operating points of the casc_ref loop alone (scratch decks), its target moves by 2.5 % from 0 to 85 C at tt and 1.62 V, by 2.9 % between 1.62 and 1.98 V, and by 2.5 % between tt and ff. Between res high and res low it moves by 4.5 % (0.299 and 0.313 V in the table below), against 29 % for the old law, because M1 then runs at a different current density.
+These figures are those of the first casc_ref, which ran wholly from vdd. From operating points of the casc_ref loop alone (scratch decks), its target moves by 2.5 % from 0 to 85 C at tt and 1.62 V, by 2.9 % between 1.62 and 1.98 V, and by 2.5 % between tt and ff. Between res high and res low it moves by 4.5 % (0.299 and 0.313 V in the table below), against 29 % for the old law, because M1 then runs at a different current density.
 
 Scratch levels runs of the final sizes (every cell from this tree, out_core extracted), at the top symbol:
 

@@ -99,8 +99,8 @@ Each figure is drive_max_v of `signoff sim signoff/blue_ladder.toml slice_edges 
 | 2, Minp's gate through about 4 kOhm with an nh1 bypass (doc/attempts/drive_stress_2.md) | 2.0603 V | nor_mid, turn-on | 22.19 | 5.92 |
 | 3, as 2 at about 2 kOhm, Mdelaycap 8 um, Mnorpa 4 um (doc/attempts/drive_stress_3.md) | 2.0408 V | nor_mid, turn-on | 16.85 | 6.07 |
 
-Attempt 1 took nor_mid off nw2 (2.021 V) but put Mnorpa's release at turn-on onto drive_s. Attempt 2 brought xon to 2.000 V and left the row on the turn-on kick of nor_mid. Attempt 3 meets the slice rows at tt, ss and ff, the eyes at ss are 0.6675, 0.73 and 0.5925 UI, and the powerup figure at ff with vdd first is 2.005 V in a scratch copy. Its powerup run stops, because the new node onb_p of each drive is not in the bench's list of saved 1.8 V nodes, so it is not adopted and drive_inv stays as it was.
+Attempt 1 took nor_mid off nw2 (2.021 V) but put Mnorpa's release at turn-on onto drive_s. Attempt 2 brought xon to 2.000 V and left the row on the turn-on kick of nor_mid. Attempt 3 meets the slice rows at tt, ss and ff, the eyes at ss are 0.6675, 0.73 and 0.5925 UI, and the powerup figure at ff with vdd first is 2.005 V in a scratch copy. Its powerup run first stopped, because the new node onb_p of each drive was not in the bench's list of saved 1.8 V nodes. Both benches now save onb_p, and attempt 3 is adopted (doc/attempts/drive_stress_3.md has the runs).
 
 ### Status
 
-drive_stress is met at tt and ss and stays open at ff at 2.0612 V, with the three attempts recorded as out of reach. The turn-off kick on xon can be taken out by slowing Minp alone, and the kick on nw2 can be halved with more load on nw2. The turn-on kicks on nor_mid and drive_s remain 40 to 60 mV above vdd. They come from the NOR's xon pfet letting go into a node that only a second pfet and the strong pull-down's gate hold, and every change tried moved that charge to the next node rather than removing it. Attempt 3 can be taken up once the powerup bench saves onb_p.
+drive_stress is met at tt and ss and stays open at ff at 2.0408 V with attempt 3 adopted (2.0612 V before), with the three attempts recorded as out of reach. The turn-off kick on xon can be taken out by slowing Minp alone, and the kick on nw2 can be halved with more load on nw2. The turn-on kicks on nor_mid and drive_s remain 40 to 60 mV above vdd. They come from the NOR's xon pfet letting go into a node that only a second pfet and the strong pull-down's gate hold, and every change tried moved that charge to the next node rather than removing it.
