@@ -162,15 +162,15 @@ C {devices/lab_pin.sym} 1320 1600 0 0 {name=l95 lab=vss}
 T {output inverter} 1340 1540 0 0 0.2 0.2 {}
 T {settling delay, slow to set and fast to clear} 1800 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=Mset L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l96 lab=settle}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l96 lab=settle_sink}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l97 lab=casc_ok}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l98 lab=settle_sink}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l98 lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l99 lab=vss}
-T {starts the delay} 1840 -60 0 0 0.2 0.2 {}
+T {starts the delay, below the sink, so that no node between them floats up while Mreset holds settle at vdd} 1840 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=Mset_sink L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 170 0 0 {name=l100 lab=settle_sink}
+C {devices/lab_pin.sym} 1820 170 0 0 {name=l100 lab=settle}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l101 lab=iref}
-C {devices/lab_pin.sym} 1820 230 0 0 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 1820 230 0 0 {name=l102 lab=settle_sink}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l103 lab=vss}
 T {about 1 uA, 0.3 to 0.6 us of delay} 1840 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=Mclear L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -244,3 +244,17 @@ C {devices/lab_pin.sym} 2180 1400 0 0 {name=l147 lab=dis}
 C {devices/lab_pin.sym} 2220 1430 0 0 {name=l148 lab=vss}
 C {devices/lab_pin.sym} 2220 1400 0 0 {name=l149 lab=vss}
 T {drives the switch gates} 2240 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -600 1200 0 0 {name=Cpor model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -600 1170 0 0 {name=l900 lab=vdd}
+C {devices/lab_pin.sym} -600 1230 0 0 {name=l901 lab=vdd_low}
+T {about 55 fF from vdd: vdd_low rides up with a fast vdd ramp, so that vdd_ok reads not ok until Mlow pulls vdd_low down; Mlow_load alone is too weak to follow a 100 ns ramp} -560 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1200 0 0 {name=Csense model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -300 1170 0 0 {name=l902 lab=sense}
+C {devices/lab_pin.sym} -300 1230 0 0 {name=l903 lab=vss}
+T {about 130 fF to vss, more than Msense's gate capacitance to vdd, so that sense follows the diode and not the ramp's coupling} -260 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=Mreset L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l904 lab=vdd}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l905 lab=settle}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l906 lab=vdd_ok}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l907 lab=vdd}
+T {holds settle at vdd, casc_ready low, while vdd_ok is low, so that the settling delay starts only once vdd is up} 40 1440 0 0 0.2 0.2 {}
