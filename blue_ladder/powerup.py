@@ -194,6 +194,29 @@ def highest(time, waveforms, nodes):
     return float(waveforms[node].max()), node, float(time[waveforms[node].argmax()])
 
 
+# the hold's internal enable, and how long after vdd is up it is still read as the ramp's
+EN_NODE = "xdut.en"
+AFTER_RAMP_S = 100e-9
+
+
+def enable_during_ramp(time, waveforms):
+    """Return the highest internal enable, and its time, until 100 ns after vdd is up.
+
+    vdd is up at its first sample within 1 % of its final value. The hold's settling delay keeps
+    the release at least 0.3 us later, so the window holds the ramp and none of the release."""
+    for name in ("vdd", EN_NODE):
+        if name not in waveforms:
+            raise PowerupError(f"{name} was not written")
+    vdd, enable = waveforms["vdd"], waveforms[EN_NODE]
+    final = vdd[-1]
+    if final <= 0:
+        raise PowerupError(f"vdd ends at {final:.4g} V")
+    up = int(np.argmax(vdd >= 0.99 * final))
+    window = time <= time[up] + AFTER_RAMP_S
+    index = int(np.argmax(np.where(window, enable, -np.inf)))
+    return float(enable[index]), float(time[index])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m blue_ladder.powerup")
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
@@ -214,11 +237,14 @@ def main(argv=None):
                  f"do not: {' '.join(sorted(excluded))}")
         time, waveforms = read_waveform(folder / WAVEFORM)
         value, node, moment = highest(time, waveforms, thin)
+        enable, enable_moment = enable_during_ramp(time, waveforms)
     except PowerupError as error:
         print(f"powerup: FAILED: {error}", file=sys.stderr)
         return 1
     progress(f"highest is {node} at {moment * 1e6:.3f} us ({', '.join(sorted(thin[node]))})")
     print(f"v18_max_v = {value:.6g}", flush=True)
+    progress(f"the internal enable peaks at {enable_moment * 1e6:.3f} us during the vdd ramp")
+    print(f"en_ramp_v = {enable:.6g}", flush=True)
     return 0
 
 

@@ -299,6 +299,14 @@ project's own configuration adds to the locked ones.
        channel under a held gate (note "Hold inputs kicked above vdd at power-up"). The row
        is recorded out of reach with the six attempts on the drive's kicks.
      - project row powerup_stress with its out_of_reach record
+   * - Found in the design while tracing powerup_stress: through the powerup bench's 100 ns vdd
+       ramp the internal enable followed vdd from 0.55 to 0.89 V up, and dis rose only near the
+       top of the ramp, since vdd_low, sense and the settling delay each started in the state
+       that reads ready.
+     - medium
+     - Capacitors hold vdd_low and sense through a fast ramp, and the settling delay is reset
+       while vdd_ok is low (note "Power-on hold open during a fast vdd ramp").
+     - project row hold_through_ramp (powerup.en_ramp_v) in both supply orders at every corner
    * - With the equaliser on, the taps would copy the modulation device while vg_bias lags after a
        release, about 18 mA against 16 mA just after a rise to the top symbol.
      - medium

@@ -47,10 +47,12 @@ def raw_file(variables, rows, points=None):
     return "\n".join(lines) + "\n"
 
 
-def make_folder(folder, nodes=NODES, rows=None, points=None):
+def make_folder(folder, nodes=NODES, rows=None, points=None, extra=("xdut.en",)):
+    """Write a run folder; extra are saved waveforms that no 1.8 V device of the deck touches."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(CELLS)
     (folder / "run.sp").write_text(DECK)
+    nodes = (*nodes, *extra)
     variables = [("time", "time")] + [(f"v({node})", "voltage") for node in nodes]
     variables.append(("i(vsupply)", "current"))
     if rows is None:
@@ -73,8 +75,26 @@ def run_scan(*arguments, folder=None):
 def test_highest_node(tmp_path):
     result = run_scan(folder=make_folder(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert result.stdout.strip() == "v18_max_v = 1.3"
+    assert result.stdout.split("\n")[0] == "v18_max_v = 1.3"
     assert "xdut.xs.mid" in result.stderr
+
+
+def test_enable_during_the_ramp_only(tmp_path):
+    # columns: in, out, vdd, mid, en; vdd is up at 1 us, and en rises only at 2 us, the release
+    rows = [[0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0],
+            [0.5e-6, 0.5, 0.5, 0.9, 0.5, 0.3, 0.0],
+            [1e-6, 1.0, 1.0, 1.8, 1.0, 0.1, 0.0],
+            [2e-6, 1.0, 1.0, 1.8, 1.0, 1.8, 0.0]]
+    result = run_scan(folder=make_folder(tmp_path, rows=rows))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["v18_max_v", "=", "1.8", "en_ramp_v", "=", "0.3"]
+    assert "peaks at 0.500 us" in result.stderr
+
+
+def test_missing_enable_fails(tmp_path):
+    result = run_scan(folder=make_folder(tmp_path, extra=()))
+    assert result.returncode == 1
+    assert "xdut.en was not written" in result.stderr
 
 
 def test_node_list(tmp_path):

@@ -15,6 +15,7 @@ Bias (I_bias = 6 mA + 0.4 mA x code) and modulation (I_mod = 1.0 mA + 0.1 mA x c
  iref ─► bias_dac ── vg_bias, vcasc, vg_mod ─► drv_ref (OTA) ── vg_fol ────────────────┘   (replica follower in out_core)
  bias[3:0], mod[3:0]  ▲ en, dis     core_decap (MIM on vdrv and vg_bias)   anode_decap (MIM on vanode)
  tx_disable ─► tx_hold (pin, vdd detector, vcasc comparator) ─► en, dis to bias_dac, drv_ref and the converters
+ casc_ref (Vgs over R, its output leg on vanode) ─► vtarget ─► bias_dac's vcasc replica and tx_hold's vcasc_ref
 ```
 
 Symbols AB = 00, 01, 11, 10 give 0, 1, 2 and 3 slices on, so adjacent levels differ in one input bit and in one slice. Each drive inverter is supplied from its own nfet_01v8_lvt source follower (vdrv). An OTA holds a replica follower at the modulation mirror's gate voltage, so every vdrv settles at that voltage and the modulation devices copy the mirror.
@@ -27,14 +28,14 @@ The drive inverter drives the modulation gate as a source follower on both edges
 |---|---|---|
 | tx_disable | input, 1.8 V CMOS | high turns the VCSEL current off; a weak on-chip pull-up (about 2 uA) disables an open pin |
 
-The macro is disabled while tx_disable is high, while vdd is below about 1.35 V (1.05 to 1.5 V over the corners), or while vcasc has not reached a reference 90 to 130 mV under its working value. tx_hold then waits for vcasc to settle before it releases, 0.34 to 0.47 us after vcasc passes the reference (disable bench, `signoff run --release` on 384df86). While disabled:
+The macro is disabled while tx_disable is high, while vdd is low, or while vcasc has not reached a reference 90 to 130 mV under its working value. On a slow ramp the vdd detector reads ok at about 1.35, 1.5 and 1.05 V at tt, ss and ff (DC sweep of tx_hold alone, note "Power-on hold detectors"). On the powerup bench's 100 ns ramp it reads ok at 1.60 V at tt, at the top of the ramp at ss and at 1.38 V at ff, and until then the internal enable stays under 0.42 V, reached only while vdd is under 0.83 V and no device conducts (note "Power-on hold open during a fast vdd ramp"). Once vdd is up, tx_hold waits for vcasc to settle, through a delay of about 0.3 to 0.6 us that starts when vcasc passes the reference. While disabled:
 
 - bias_dac opens its PMOS master and holds vg_bias, vg_mod and vbn at vss, so the bias-split and modulation devices and every tail of the buffers, gates and converters carry no current;
 - each converter holds its bit low, so every drive holds its modulation gate at vss;
 - drv_ref holds vg_fol at vss and core_decap empties each vdrv, so that a release starts every modulation gate from 0;
-- the vcasc generator keeps running from its own leg of the reference, so the cascode gates stay up.
+- casc_ref and the vcasc generator keep running, casc_ref's output leg from the anode rail, so the cascode gates stay up and the vdd current stays under the 100 uA row.
 
-On release the 50 uA of the master slews the PMOS gates down, and the mirror lines rise at a rate that the reference sets, so the VCSEL current approaches its level from below in either supply order and on every release. The disable bench (`signoff sim signoff/blue_ladder.toml disable --corner CORNER`) requests a release before the anode rail is up, asserts tx_disable at 12 us and releases it at 14 us, with the top symbol held.
+On release the 50 uA of the master slews the PMOS gates down, and the mirror lines rise at a rate that the reference sets, so the VCSEL current approaches its level from below in either supply order and on every release. The master's gates come down first, then the reference diodes, and vg_bias, which carries most of the decoupling, arrives last. The top symbol is the sum of the bias and modulation lines, and the modulation reference makes up for a late vg_bias there, so it settles first; the lowest symbol is the bias-split current alone and settles with vg_bias, 0.18 to 0.21 us later over the corners (`--schematic` runs of the disable bench on c2e6cea; note "Slow lowest symbol after a release"). The enable time of the macro is the larger of the two. The disable bench (`signoff sim signoff/blue_ladder.toml disable --corner CORNER --at symbol=0,3`) requests a release before the anode rail is up, asserts tx_disable at 12 us and releases it at 14 us, once with the lowest and once with the top symbol held; its figures are in the datasheet's section "Disable and start-up".
 
 ## Design changes against the plan
 
@@ -44,11 +45,12 @@ The cells follow the plan in "blue-ladder architecture", with the changes below.
 |---|---|---|
 | mcml_gate | single-level gate: the true legs of both inputs in parallel against two-high stacks of the complements, no level shift; Y is encoded on the b pair | a two-level gate made X and Z glitch on transitions that change both bits; Y's wiring narrows the spread between the slices |
 | input_chain | the buffers, encoder and converters form one hand-written subcircuit that the top level and the front_end bench share | the bench cannot drift from the product |
-| cml2cmos, drive_inv | the drive is a cell of its own, fed from the converter's onb; it drives the gate as a follower with a timed sink, switched through a 1 um device and a one-stage delay | turn-on and turn-off balanced at every corner, which sets the eyes; fewer fast edges on nodes held only by a pfet (note "Drive nodes above vdd at ff") |
+| cml2cmos, drive_inv | the drive is a cell of its own, fed from the converter's onb; it drives the gate as a follower with a timed sink, switched through a 1 um device and a one-stage delay; its input pfet's gate comes through about 2 kOhm, bypassed at turn-on | turn-on and turn-off balanced at every corner, which sets the eyes; fewer fast edges on nodes held only by a pfet (note "Drive nodes above vdd at ff", doc/attempts/drive_stress_3.md) |
 | out_core | 12 nfet_01v8_lvt fingers of 6.25/0.18 um per slice, followers 4 x 100 um at 0.5 mA, cascodes 400 um; drawn in Magic | 0.4 of the gate charge of nfet_01v8 at the same vg_mod, step accuracy over corners against the 5.64 um lvt reference, vg_fol headroom at ss |
 | core_decap | 45 pF of MIM on each vdrv, 33 pF on vg_bias, 10 pF of MOS on vcasc, and a switch that empties each vdrv while disabled, in a schematic cell of its own | sized from the measured 65 fC that a turn-on takes and the follower's 13 mS; the drawn core holds the devices only |
-| bias_dac | cascoded PMOS legs, lvt modulation copies at L 0.18 um, vcasc from an open-loop g5v0d10v5 follower on a replica that sets the cascode source near 0.3 V; the replica leg and the follower sink are cascoded copies of the iref diode, and switches hold the mirror lines at vss while disabled | step accuracy over corners, vcasc impedance, headroom of the modulation devices at ss; vcasc must stay up while the mirror lines are off |
-| tx_hold | the disable pin, a two-threshold vdd detector, a comparator of vcasc against a scaled cascode replica, and a settling delay, in a cell of its own | a release before vcasc is up drives the mirror lines toward vdd (note "VCSEL current overshoot at start-up", note "Power-on hold detectors") |
+| bias_dac | cascoded PMOS legs, lvt modulation copies at L 0.18 um, vcasc from an open-loop g5v0d10v5 follower on a replica that sits on casc_ref's target at the slice's Vds; the replica leg and the follower sink are cascoded copies of the iref diode, switches hold the mirror lines at vss while disabled, and the vg_bias and vg_mod filters are 0.72k and 3.45k | step accuracy over corners, vcasc impedance, headroom of the modulation devices at ss; vcasc must stay up while the mirror lines are off; the lowest symbol took 2 to 3 us after a release behind an 11k filter (note "Slow lowest symbol after a release") |
+| tx_hold | the disable pin, a two-threshold vdd detector, a comparator of vcasc against a scaled cascode replica, and a settling delay, in a cell of its own; capacitors that hold the detector through a fast ramp, a reset of the delay while vdd is low, and casc_ready at the top of the NAND | a release before vcasc is up drives the mirror lines toward vdd (note "VCSEL current overshoot at start-up", note "Power-on hold detectors", note "Power-on hold open during a fast vdd ramp", note "Hold inputs kicked above vdd at power-up") |
+| casc_ref | a cell of its own that sets the cascode-source target as a multiple of Vgs over R across a resistor matched to R, with a start-up; its output leg runs from the anode rail | the target followed the resistor corner (note "Cascode source at the low-resistor crossing"); from vdd alone it took 150 uA while disabled (note "casc_ref's vdd current while disabled, and its spread over process") |
 | mcml_gate | stack devices as wide as one leg | X, Y and Z switch alike (note "Spread of the X, Y and Z slice delays") |
 
 ## Results

@@ -21,4 +21,6 @@ Three nodes of tx_hold start in the state that reads "ready".
 
 The same runs on the tree that adds this note: en stays under 0.42 V until the release, reaching that only while vdd is under 0.83 V and every device is below threshold. vdd_ok reads ok once vdd reaches 1.60 V at tt, the top of the ramp (1.62 V) at ss, and 1.38 V at ff. The release follows the settling delay, at 3.34 and 2.84 us at tt, 3.71 and 2.96 us at ss, and 3.03 and 2.73 us at ff (vdd first and vanode first, run time). v18_max_v reads 1.8479 and 1.8461 V at tt, 1.6755 and 1.6759 V at ss and 2.0049 and 2.0040 V at ff, on the drive's nor_mid as before; the start-up peak reads 1.044 at tt (1.039 before), 1.023 at ss and 1.000 at ff; and the disable bench at both symbols and every corner holds its rows, with the hold's release 2.93, 3.30 and 2.63 us after the first fall of tx_disable at tt, ss and ff.
 
+The powerup bench now prints en_ramp_v, the highest internal enable from the start until 100 ns after vdd is up, and the project row hold_through_ramp holds it at 0.5 V or less in both supply orders. It reads 0.347 and 0.348 V at tt, 0.350 and 0.351 V at ss and 0.417 V at ff on this tree (the post script run again on the run folders above); on faaa4fa en had followed vdd to between 1.5 and 1.98 V before dis rose.
+
 The detector's threshold on a slow ramp is the DC one of note "Power-on hold detectors" (about 1.35, 1.5 and 1.05 V at tt, ss and ff); it was not swept again with these changes.
