@@ -176,7 +176,9 @@ def take_signoffs(run):
             signoffs[name] = signoff_run(name, source)
         else:
             progress(f"reusing {relative(source)}")
-            signoffs[name] = {"command": f"signoff run {name}", "reused": True}
+            report = json.loads(need(source / "report.json").read_text())
+            release = " --release" if report.get("release") else ""
+            signoffs[name] = {"command": f"signoff run{release} {name}", "reused": True}
         copy_signoff(source, target, ["netlists/out_core.spice"])
     if "extracted by Magic" not in need(EXTRACTED / "netlists" / "out_core.spice").read_text():
         raise DatasheetError(f"{relative(SIGNOFF_DIR)}: the benches did not simulate the extraction")

@@ -21,3 +21,23 @@
 - **slice_turn_on_off.** At 0 C the converter's output rises 17 ps later against its fall than at 85 C, and the drive adds 12 ps, so turn-on trails turn-off (first run; the rerun reads 27.6 ps and was not analysed again).
 
 Two figures of that run are not the blocks' own. core_load takes its top-symbol biases from the supply alone, so at the 1.62 V crossings it applies those of ss_1v62_0C and drives 25 mA through the slices at ff: its 1.43 and 1.68 pF are not valid there, and out_load on the whole driver is. The row mod_code_1111_low, set at tt only, reads 1.97 and 2.20 mA at the 1.62 V crossings on 384df86 (2.13 and 2.18 mA before), the top step compressed by the same triode cascodes.
+
+## Rerun on 1045747
+
+`make crossings` on 1045747 (casc_ref with its output leg on the anode rail, the drive's gate resistor of attempt 3 of drive_stress, the hold held through a fast ramp) reads the following against 384df86.
+
+| Row | Crossing | Figure on 384df86 | Figure on 1045747 | Limit |
+|---|---|---|---|---|
+| eye_lower | ss_1v62_85C_rclow | 0.4825 UI | 0.55 UI, met | at least 0.5 UI |
+| eye_upper | ss_1v62_85C_rclow | 0.63 UI | 0.5275 UI, met | at least 0.5 UI |
+| step_ratio | ss_1v62_85C_rclow | 0.887 | 0.9518, met | at least 0.90 |
+| mod_step_low | ss_1v62_85C_rclow | 1.729 mA | 1.888 mA, met | at least 1.8 mA |
+| cascode_headroom | ss_1v62_85C_rclow | 0.176 V | 0.269 V, met | at least 0.25 V |
+| slice_skew | ff_1v62_85C_rchigh | 21.9 ps | 9.888 ps, met | at most 15 ps |
+| out_load | ss_1v62_85C_rclow, ff_1v62_85C_rchigh | 1.083, 1.894 pF | 1.543, 1.462 pF | at most 1.0 pF |
+| slice_turn_on_off | ff_1v98_0C_rchigh | 27.6 ps | 31.87 ps | at most 25 ps |
+| drive_stress | ff_1v98_0C_rchigh | not run | 2.044 V | at most 1.98 V |
+
+Every binding row of the prbs and levels benches is met at ss_1v62_85C_rclow, with a cascode margin of 0.092 V and a hold margin of 117 mV. The lower eye, the steps and the cascode source follow casc_ref (note "Cascode source at the low-resistor crossing", note "casc_ref's vdd current while disabled, and its spread over process"); the upper eye there fell to 0.5275 UI with the cascode source 0.093 V higher than on 384df86. It follows the cascode's margin at the top symbol: in scratch runs of earlier casc_ref sizes it read 0.495 UI at a margin of 0.048 V and 0.5 UI at 0.062 V.
+
+out_load rose at ss_1v62_85C_rclow for the same reason. slice_turn_on_off rose by 4.2 ps at ff_1v98_0C_rchigh with the drive's gate resistor: a scratch copy of that run folder with the drive as it was before attempt 3 reads 27.64 ps. drive_stress, a row added since 384df86, misses at ff_1v98_0C_rchigh as it does at ff_1v98_85C, where it is recorded out of reach. These three stay listed in signoff/pending, with out_load and core_out_load, whose rows are recorded out of reach at the corners.
