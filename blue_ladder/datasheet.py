@@ -627,9 +627,10 @@ def section_disable(config, printed, edges, picture, command):
                                            else f"{format_number(figures[name])} {unit}".rstrip()
                                            for name, unit, _ in DISABLE_COLUMNS])
     (first, second), (assertion,) = edges
-    lags = [printed[0][corner][0]["on_time_us"] - printed[3][corner][0]["on_time_us"]
+    lowest, top = (printed[symbol] for symbol, _ in DISABLE_SYMBOLS)
+    lags = [lowest[corner][0]["on_time_us"] - top[corner][0]["on_time_us"]
             for corner in config.corners
-            if "on_time_us" in printed[0][corner][0] and "on_time_us" in printed[3][corner][0]]
+            if "on_time_us" in lowest[corner][0] and "on_time_us" in top[corner][0]]
     lag_text = (f", {format_number(min(lags))} to {format_number(max(lags))} us after the top one over "
                 "the corners. " if lags else ". ")
     if enable:

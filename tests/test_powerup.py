@@ -75,7 +75,7 @@ def run_scan(*arguments, folder=None):
 def test_highest_node(tmp_path):
     result = run_scan(folder=make_folder(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert result.stdout.split("\n")[0] == "v18_max_v = 1.3"
+    assert result.stdout == "v18_max_v = 1.3\nen_ramp_v = 1.4\n"
     assert "xdut.xs.mid" in result.stderr
 
 
