@@ -15,11 +15,17 @@ rsa_n sa_n ina_n 50
 rsb_p sb_p inb_p 50
 rsb_n sb_n inb_n 50
 
-.save i(vknee) i(vsupply) tx_disable xdut.en xdut.vcasc xdut.vtarget
+.save i(vknee) i(vsupply)
+.include terminals.spice
 
 .control
 set num_threads=1
 option method=gear
+
+* tighten reltol for the stress scan
+* At the default, the kicks at each release and at the assertion read 10 to 190 mV off a run at
+* 1e-4, on floating and kicked nodes of the drives and converters.
+option reltol=1e-4
 
 * pin and anode rail
 * tx_disable falls at 0.2 us, before the anode rail rises at 2 us, so that the first release is
@@ -41,6 +47,10 @@ if target_min > 0
 else
   echo "disable: the target measure failed"
 end
+
+* terminal voltages for the stress scan
+set filetype=binary
+write disable.raw
 
 * write the waveform for the post script and the datasheet
 let ivcsel = i(vknee)

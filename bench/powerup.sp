@@ -23,44 +23,7 @@ vorder order 0 {vanode_first}
 .save i(vknee)
 
 * terminals of the 1.8 V devices
-* These are every node that a thin-oxide nfet or pfet of the driver touches, with out_core as
-* its extraction (`python3 -m blue_ladder.powerup --nodes RUN_FOLDER` lists them). The post
-* script fails if one is missing. out, vanode, the anode-side nodes of bias_dac (pg, vb),
-* the anode decoupling and drv_ref's zero node touch only g5v0d10v5 devices, MIM capacitors and
-* poly resistors, and the VCSEL and package nodes are the harness's, so they are not saved.
-.save bias_0 bias_1 bias_2 bias_3 ina_n ina_p
-+ inb_n inb_p iref mod_0 mod_1 mod_2
-+ mod_3 tx_disable vdd vssm xdut.cs_x xdut.cs_y
-+ xdut.cs_z xdut.dis xdut.en xdut.gate_x xdut.gate_y xdut.gate_z
-+ xdut.onb_x xdut.onb_y xdut.onb_z xdut.vbn xdut.vcasc xdut.vdrv_x
-+ xdut.vdrv_y xdut.vdrv_z xdut.vg_bias xdut.vg_fol xdut.vg_mod xdut.vrep
-+ xdut.vtarget xdut.xcref.b xdut.xcref.c1 xdut.xcref.d1 xdut.xcref.g xdut.xcref.st
-+ xdut.xdac.bias_0_n xdut.xdac.bias_1_n xdut.xdac.bias_2_n xdut.xdac.bias_3_n xdut.xdac.d2 xdut.xdac.dcbb0
-+ xdut.xdac.dcbb1 xdut.xdac.dcbb2 xdut.xdac.dcbb3 xdut.xdac.dcmb0 xdut.xdac.dcmb1 xdut.xdac.dcmb2
-+ xdut.xdac.dcmb3 xdut.xdac.dcmm0 xdut.xdac.dcmm1 xdut.xdac.dcmm2 xdut.xdac.dcmm3 xdut.xdac.dp0
-+ xdut.xdac.dpbb0 xdut.xdac.dpbb1 xdut.xdac.dpbb2 xdut.xdac.dpbb3 xdut.xdac.dpbf xdut.xdac.dpmb0
-+ xdut.xdac.dpmb1 xdut.xdac.dpmb2 xdut.xdac.dpmb3 xdut.xdac.dpmf xdut.xdac.dpmm0 xdut.xdac.dpmm1
-+ xdut.xdac.dpmm2 xdut.xdac.dpmm3 xdut.xdac.dpn xdut.xdac.mod_0_n xdut.xdac.mod_1_n xdut.xdac.mod_2_n
-+ xdut.xdac.mod_3_n xdut.xdac.n2 xdut.xdac.nb xdut.xdac.ni xdut.xdac.nk xdut.xdac.nm
-+ xdut.xdac.nrg xdut.xdac.pa xdut.xdac.pc xdut.xdac.sb xdut.xdac.sm xdut.xdac.sr
-+ xdut.xdac.va xdut.xdac.vbn_d xdut.xdac.x2c xdut.xdrivex.drive_b xdut.xdrivex.drive_h xdut.xdrivex.drive_s
-+ xdut.xdrivex.nand_mid xdut.xdrivex.nh1 xdut.xdrivex.nor_mid xdut.xdrivex.nw2 xdut.xdrivex.onb_p xdut.xdrivex.sink
-+ xdut.xdrivex.xon xdut.xdrivey.drive_b xdut.xdrivey.drive_h xdut.xdrivey.drive_s xdut.xdrivey.nand_mid xdut.xdrivey.nh1
-+ xdut.xdrivey.nor_mid xdut.xdrivey.nw2 xdut.xdrivey.onb_p xdut.xdrivey.sink xdut.xdrivey.xon xdut.xdrivez.drive_b
-+ xdut.xdrivez.drive_h xdut.xdrivez.drive_s xdut.xdrivez.nand_mid xdut.xdrivez.nh1 xdut.xdrivez.nor_mid xdut.xdrivez.nw2
-+ xdut.xdrivez.onb_p xdut.xdrivez.sink xdut.xdrivez.xon xdut.xhold.casc_ok xdut.xhold.casc_ready xdut.xhold.compare
-+ xdut.xhold.mirror xdut.xhold.nand_a xdut.xhold.nand_b xdut.xhold.ref_bias xdut.xhold.ref_mid xdut.xhold.sense
-+ xdut.xhold.settle xdut.xhold.settle_sink xdut.xhold.tail xdut.xhold.tail_mid xdut.xhold.tx_enable xdut.xhold.vcasc_ref
-+ xdut.xhold.vdd_low xdut.xhold.vdd_ok xdut.xinput.a_n xdut.xinput.a_p xdut.xinput.b_n xdut.xinput.b_p
-+ xdut.xinput.on_x xdut.xinput.on_y xdut.xinput.on_z xdut.xinput.x_n xdut.xinput.x_p xdut.xinput.xbufa.tail
-+ xdut.xinput.xbufb.tail xdut.xinput.xconvx.dn xdut.xinput.xconvx.dp xdut.xinput.xconvx.dvs xdut.xinput.xconvx.fa xdut.xinput.xconvx.inns
-+ xdut.xinput.xconvx.inps xdut.xinput.xconvx.nd xdut.xinput.xconvx.o xdut.xinput.xconvx.ts xdut.xinput.xconvy.dn xdut.xinput.xconvy.dp
-+ xdut.xinput.xconvy.dvs xdut.xinput.xconvy.fa xdut.xinput.xconvy.inns xdut.xinput.xconvy.inps xdut.xinput.xconvy.nd xdut.xinput.xconvy.o
-+ xdut.xinput.xconvy.ts xdut.xinput.xconvz.dn xdut.xinput.xconvz.dp xdut.xinput.xconvz.dvs xdut.xinput.xconvz.fa xdut.xinput.xconvz.inns
-+ xdut.xinput.xconvz.inps xdut.xinput.xconvz.nd xdut.xinput.xconvz.o xdut.xinput.xconvz.ts xdut.xinput.xgatex.mid1 xdut.xinput.xgatex.mid2
-+ xdut.xinput.xgatex.tail xdut.xinput.xgatey.mid1 xdut.xinput.xgatey.mid2 xdut.xinput.xgatey.tail xdut.xinput.xgatez.mid1 xdut.xinput.xgatez.mid2
-+ xdut.xinput.xgatez.tail xdut.xinput.y_n xdut.xinput.y_p xdut.xinput.z_n xdut.xinput.z_p xdut.xref.n1
-+ xdut.xref.na xdut.xref.tail
+.include terminals.spice
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ vhigh input_high 0 {vdd}
 xsource ina_p ina_n inb_p inb_n input_high prbs7_source
 
 .save i(vknee) i(vsupply) i(vanodesupply)
-.save xdut.cs_x xdut.cs_y xdut.cs_z
+.include terminals.spice
 
 .control
 set num_threads=1
@@ -28,6 +28,10 @@ if csz_max > vstack
   let vstack = csz_max
 end
 echo "vstack_max_v = $&vstack"
+
+* terminal voltages for the stress scan
+set filetype=binary
+write prbs.raw
 
 * waveform for the eye measurement
 let ivcsel = i(vknee)
