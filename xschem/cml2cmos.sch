@@ -151,3 +151,9 @@ C {devices/lab_pin.sym} 1480 1200 0 0 {name=l86 lab=dis}
 C {devices/lab_pin.sym} 1520 1230 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1520 1200 0 0 {name=l88 lab=vss}
 T {holds the bit low while the tail is off} 1540 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1450 0 0 {name=Mdvcap L=8 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1420 0 0 {name=l97 lab=vss}
+C {devices/lab_pin.sym} 1180 1450 0 0 {name=l98 lab=dvs}
+C {devices/lab_pin.sym} 1220 1480 0 0 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 1220 1450 0 0 {name=l100 lab=vss}
+T {0.7 pF on dvs takes the charge that en couples through XMdv at release} 1240 1390 0 0 0.2 0.2 {}

@@ -83,13 +83,49 @@ C {devices/lab_pin.sym} 1800 130 0 0 {name=l45 lab=n1}
 T {Miller cap, about 1 pF} 1840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 700 0 0 {name=MHN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 730 0 0 {name=l46 lab=n1}
-C {devices/lab_pin.sym} 2180 700 0 0 {name=l47 lab=en}
+C {devices/lab_pin.sym} 2180 700 0 0 {name=l47 lab=tail_up}
 C {devices/lab_pin.sym} 2220 670 0 0 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 2220 700 0 0 {name=l49 lab=vdd}
-T {output stage off while disabled} 2240 640 0 0 0.2 0.2 {}
+T {n1 at vdd until the tail current is up, and while disabled, when vbn is at vss} 2240 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 700 0 0 {name=MHF L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 670 0 0 {name=l50 lab=vg_fol}
 C {devices/lab_pin.sym} 2480 700 0 0 {name=l51 lab=dis}
 C {devices/lab_pin.sym} 2520 730 0 0 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 2520 700 0 0 {name=l53 lab=vss}
 T {follower gates at vss, so vdrv is not charged while disabled} 2540 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 700 0 0 {name=MDF L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 670 0 0 {name=l54 lab=vg_fol}
+C {devices/lab_pin.sym} 2780 700 0 0 {name=l55 lab=en}
+C {devices/lab_pin.sym} 2820 730 0 0 {name=l56 lab=vg_fol}
+C {devices/lab_pin.sym} 2820 700 0 0 {name=l57 lab=vss}
+T {half of MHF, takes back its channel charge from vg_fol at the release} 2840 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 300 0 0 {name=MK L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1070 270 0 0 {name=l58 lab=vdd}
+C {devices/lab_pin.sym} 1030 300 0 0 {name=l59 lab=vbn}
+C {devices/lab_pin.sym} 1070 330 0 0 {name=l60 lab=vg_fol}
+C {devices/lab_pin.sym} 1070 300 0 0 {name=l61 lab=vss}
+T {two tail units, keeps vg_fol above vss while CC discharges at a release} 1090 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1000 0 0 {name=MRP L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 970 0 0 {name=l62 lab=vdd}
+C {devices/lab_pin.sym} 2180 1000 0 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 2220 1030 0 0 {name=l64 lab=tail_low}
+C {devices/lab_pin.sym} 2220 1000 0 0 {name=l65 lab=vdd}
+T {tail detector load, 1 to 4 uA} 2240 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1300 0 0 {name=MRN L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 1270 0 0 {name=l66 lab=tail_low}
+C {devices/lab_pin.sym} 2180 1300 0 0 {name=l67 lab=vbn}
+C {devices/lab_pin.sym} 2220 1330 0 0 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 2220 1300 0 0 {name=l69 lab=vss}
+T {half a tail unit, trips near a quarter of the tail current} 2240 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1000 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 970 0 0 {name=l70 lab=vdd}
+C {devices/lab_pin.sym} 2480 1000 0 0 {name=l71 lab=tail_low}
+C {devices/lab_pin.sym} 2520 1030 0 0 {name=l72 lab=tail_up}
+C {devices/lab_pin.sym} 2520 1000 0 0 {name=l73 lab=vdd}
+T {detector inverter} 2540 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1300 0 0 {name=MIN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 1270 0 0 {name=l74 lab=tail_up}
+C {devices/lab_pin.sym} 2480 1300 0 0 {name=l75 lab=tail_low}
+C {devices/lab_pin.sym} 2520 1330 0 0 {name=l76 lab=vss}
+C {devices/lab_pin.sym} 2520 1300 0 0 {name=l77 lab=vss}
+T {detector inverter} 2540 1240 0 0 0.2 0.2 {}
