@@ -32,7 +32,7 @@ The macro is disabled while tx_disable is high, while vdd is low, or while vcasc
 
 - bias_dac opens its PMOS master and holds vg_bias, vg_mod and vbn at vss, so the bias-split and modulation devices and every tail of the buffers, gates and converters carry no current;
 - each converter holds its bit low, so every drive holds its modulation gate at vss;
-- drv_ref holds vg_fol at vss and core_decap empties each vdrv, so that a release starts every modulation gate from 0;
+- drv_ref holds vg_fol at vss and core_decap empties each vdrv, so that a release starts every modulation gate from 0, and drv_ref keeps its output stage off after a release until its tail current is about a quarter up, so that the Miller capacitor does not pull vg_fol under vss;
 - casc_ref and the vcasc generator keep running, casc_ref's output leg from the anode rail, so the cascode gates stay up and the vdd current stays under the 100 uA row.
 
 On release the 50 uA of the master slews the PMOS gates down, and the mirror lines rise at a rate that the reference sets, so the VCSEL current approaches its level from below in either supply order and on every release. The master's gates come down first, then the reference diodes, and vg_bias, which carries most of the decoupling, arrives last. The top symbol is the sum of the bias and modulation lines, and the modulation reference makes up for a late vg_bias there, so it settles first; the lowest symbol is the bias-split current alone and settles with vg_bias, 0.18 to 0.21 us later over the corners (`--schematic` runs of the disable bench on c2e6cea; note "Slow lowest symbol after a release"). The enable time of the macro is the larger of the two. The disable bench (`signoff sim signoff/blue_ladder.toml disable --corner CORNER --at symbol=0,3`) requests a release before the anode rail is up, asserts tx_disable at 12 us and releases it at 14 us, once with the lowest and once with the top symbol held; its figures are in the datasheet's section "Disable and start-up".
@@ -48,9 +48,11 @@ The cells follow the plan in "blue-ladder architecture", with the changes below.
 | cml2cmos, drive_inv | the drive is a cell of its own, fed from the converter's onb; it drives the gate as a follower with a timed sink, switched through a 1 um device and a one-stage delay; its input pfet's gate comes through about 2 kOhm, bypassed at turn-on | turn-on and turn-off balanced at every corner, which sets the eyes; fewer fast edges on nodes held only by a pfet (note "Drive nodes above vdd at ff", doc/attempts/drive_stress_3.md) |
 | out_core | 12 nfet_01v8_lvt fingers of 6.25/0.18 um per slice, followers 4 x 100 um at 0.5 mA, cascodes 400 um; drawn in Magic | 0.4 of the gate charge of nfet_01v8 at the same vg_mod, step accuracy over corners against the 5.64 um lvt reference, vg_fol headroom at ss |
 | core_decap | 45 pF of MIM on each vdrv, 33 pF on vg_bias, 10 pF of MOS on vcasc, and a switch that empties each vdrv while disabled, in a schematic cell of its own | sized from the measured 65 fC that a turn-on takes and the follower's 13 mS; the drawn core holds the devices only |
-| bias_dac | cascoded PMOS legs, lvt modulation copies at L 0.18 um, vcasc from an open-loop g5v0d10v5 follower on a replica that sits on casc_ref's target at the slice's Vds; the replica leg and the follower sink are cascoded copies of the iref diode, switches hold the mirror lines at vss while disabled, and the vg_bias and vg_mod filters are 0.72k and 3.45k | step accuracy over corners, vcasc impedance, headroom of the modulation devices at ss; vcasc must stay up while the mirror lines are off; the lowest symbol took 2 to 3 us after a release behind an 11k filter (note "Slow lowest symbol after a release") |
+| bias_dac | cascoded PMOS legs, lvt modulation copies at L 0.18 um, vcasc from an open-loop g5v0d10v5 follower on a replica that sits on casc_ref's target at the slice's Vds; the replica leg and the follower sink are cascoded copies of the iref diode, switches hold the mirror lines at vss while disabled and park each leg's drain near 0.4 V, and the vg_bias and vg_mod filters are 0.72k and 3.45k | step accuracy over corners, vcasc impedance, headroom of the modulation devices at ss; vcasc must stay up while the mirror lines are off; the lowest symbol took 2 to 3 us after a release behind an 11k filter (note "Slow lowest symbol after a release"); an off leg's drain floated above vdd at the assertion (note "1.8 V devices over 1.98 V across their terminals at ff") |
 | tx_hold | the disable pin, a two-threshold vdd detector, a comparator of vcasc against a scaled cascode replica, and a settling delay, in a cell of its own; capacitors that hold the detector through a fast ramp, a reset of the delay while vdd is low, and casc_ready at the top of the NAND | a release before vcasc is up drives the mirror lines toward vdd (note "VCSEL current overshoot at start-up", note "Power-on hold detectors", note "Power-on hold open during a fast vdd ramp", note "Hold inputs kicked above vdd at power-up") |
 | casc_ref | a cell of its own that sets the cascode-source target as a multiple of Vgs over R across a resistor matched to R, with a start-up; its output leg runs from the anode rail | the target followed the resistor corner (note "Cascode source at the low-resistor crossing"); from vdd alone it took 150 uA while disabled (note "casc_ref's vdd current while disabled, and its spread over process") |
+| cml2cmos | about 0.7 pF of MOS capacitance on the divider node | while disabled the node sits at vdd, and en coupled it above vdd at each release (note "1.8 V devices over 1.98 V across their terminals at ff") |
+| drv_ref | the output stage held off after a release until a detector on vbn sees about a quarter of the tail current, and a keeper on vg_fol | the Miller capacitor pulled vg_fol 59 mV under vss at each release (same note) |
 | mcml_gate | stack devices as wide as one leg | X, Y and Z switch alike (note "Spread of the X, Y and Z slice delays") |
 
 ## Results
