@@ -318,3 +318,8 @@ project's own configuration adds to the locked ones.
      - The release moves to the end of the equaliser's work; ``signoff run --release`` is run now
        and its verdicts are recorded.
      - ``signoff run --release`` on each configuration, recorded in the README
+   * - At ff_1v98_85C 1.8 V devices saw up to 2.15 V across terminals: converters, follower
+       gates after a release, bias_dac's off legs, drives.
+     - medium
+     - Divider capacitor, drv_ref release and keeper, leg parking; the rest listed.
+     - project rows terminal_stress_*

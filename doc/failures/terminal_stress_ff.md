@@ -1,8 +1,8 @@
 # 1.8 V devices over 1.98 V across their terminals at ff
 
-A device sees the voltage between any two of its terminals, so a node pulled under vss stresses a device as much as one lifted above vdd. The benches had held each terminal to 1.98 V measured to ground, and only in the powerup run, the slice_edges drive nodes and the cascode drains of the prbs run. The stress scan (`python3 -m blue_ladder.stress`) now reads every terminal of every thin-oxide fet in the prbs, disable and powerup runs and takes the largest difference between two of them at one instant. Its rows terminal_stress_prbs, terminal_stress_release and terminal_stress_powerup read 2.153, 2.144 and 2.050 V at ff_1v98_85C on the tree that added them, where vdd is 1.98 V itself.
+A device sees the voltage between any two of its terminals, so a node pulled under vss stresses a device as much as one lifted above vdd. The benches had held each terminal to 1.98 V measured to ground, and only in the powerup run, the slice_edges drive nodes and the cascode drains of the prbs run. The stress scan (`python3 -m blue_ladder.stress`) now reads every terminal of every thin-oxide fet in the prbs, disable and powerup runs and takes the largest difference between two of them at one instant. Its rows terminal_stress_prbs, terminal_stress_release and terminal_stress_powerup read 2.153, 2.144 and 2.050 V at ff_1v98_85C on ca02e9c, which added them, where vdd is 1.98 V itself.
 
-Each figure in this note is from `signoff sim signoff/blue_ladder.toml BENCH --corner ff_1v98_85C -j 1` (disable at symbol=0 and 3, powerup at vanode_first=0 and 1), out_core extracted and every other cell from its schematic, read from the scan's worst device of each cell in post.log. Scratch copies of those run folders were run with `ngspice -b run.sp` and never kept.
+The before figures are from `signoff sim signoff/blue_ladder.toml BENCH --corner ff_1v98_85C -j 1` on ca02e9c (disable at symbol=0 and 3, powerup at vanode_first=0 and 1), and the after figures from `signoff run --release signoff/blue_ladder.toml` on c4115e7, out_core extracted and every other cell from its schematic, each read from the scan's worst device of each cell in post.log. Scratch copies of those run folders were run with `ngspice -b run.sp` and never kept.
 
 ## Cases
 
@@ -48,6 +48,7 @@ With the fixes, at ff_1v98_85C, the follower gate stays within 1.2 mV of vss (ou
 
 - the drive's kicks, 2.153 V in the prbs run, 2.144 V in the disable run and 2.050 V in the powerup run, which the drive_stress and powerup_stress attempts (note "Drive nodes above vdd at ff") did not remove;
 - the converter's full-swing stages, 2.043 V on onb in the prbs run and 2.005 V on on at the assertion, after the three attempts above;
+- with out_core's schematic in place of its extraction (the datasheet's schematic runs), drv_ref's MB at 2.107 V at the assertion, since vg_mod and vrep fall to 0.07 V there and pull the pair's tail to -0.127 V while n1 is held at vdd; on the extracted core vrep stops at 0.23 V and the tail at -0.01 V, and the case was there before drv_ref's change (2.111 V);
 - nodes that a few millivolts of coupling lift past a rail, each under 20 mV and not mended here: tx_hold's dis, 20 mV under vss in the prbs run (1.9998 V), and en and settle (to 1.990 V); the input buffers' and gates' outputs at vdd (1.990 V); bias_dac's vbn_d and nm at the release and a switch gate line at the assertion (to 1.993 V); vbn and vg_fol at the assertion (1.981 V).
 
 Every rail-to-rail node at ff carries vdd, which is the limit itself, so a kick of any size over a rail fails the rows. A CMOS stage driven by a fast edge is lifted by about its pfet's on-resistance times its gate-drain capacitance times the input slope, which does not shrink with width. The converter and drive stages carry the 2.5 Gbaud edges, so they keep 20 to 170 mV. The rows are met at tt and ss.
