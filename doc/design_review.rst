@@ -323,3 +323,8 @@ project's own configuration adds to the locked ones.
      - medium
      - Divider capacitor, drv_ref release and keeper, leg parking; the rest listed.
      - project rows terminal_stress_*
+   * - The README gave tx_disable's pull-up as about 2 uA (0.6 to 1.7 uA over the corners), and
+       described slice_turn_on_off as one slice's delays.
+     - low
+     - Figure withdrawn; the row is described as slowest turn-on against slowest turn-off.
+     - none (documents)

@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=tx_disable}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {weak pull-up, about 2 uA, an open pin disables} 40 -60 0 0 0.2 0.2 {}
+T {weak pull-up, an open pin disables} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=Mtxp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l5 lab=tx_enable}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=tx_disable}

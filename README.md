@@ -26,7 +26,7 @@ The drive inverter drives the modulation gate as a source follower on both edges
 
 | Pin | Direction | Function |
 |---|---|---|
-| tx_disable | input, 1.8 V CMOS | high turns the VCSEL current off; a weak on-chip pull-up (about 2 uA) disables an open pin |
+| tx_disable | input, 1.8 V CMOS | high turns the VCSEL current off; a weak on-chip pull-up disables an open pin |
 
 The macro is disabled while tx_disable is high, while vdd is low, or while vcasc has not reached a reference 90 to 130 mV under its working value. On a slow ramp the vdd detector reads ok at about 1.35, 1.5 and 1.05 V at tt, ss and ff (DC sweep of tx_hold alone, note "Power-on hold detectors"). On the powerup bench's 100 ns ramp it reads ok at 1.60 V at tt, at the top of the ramp at ss and at 1.38 V at ff, and until then the internal enable stays under 0.42 V, reached only while vdd is under 0.83 V and no device conducts (note "Power-on hold open during a fast vdd ramp"). Once vdd is up, tx_hold waits for vcasc to settle, through a delay of about 0.3 to 0.6 us that starts when vcasc passes the reference. While disabled:
 
@@ -72,7 +72,7 @@ The table below gives the main rows at codes 1010 (10 mA bias, 2.0 mA per level)
 | Replica loop phase margin | at least 45 deg | 105 / 115 / 95 |
 | Model against transistors, largest eye difference (tt) | at most 0.05 UI | 0.01 |
 | Model PRBS15 eye at 2.5 Gbaud and 3 Gbaud, tt | at least 0.5 and 0.55 UI | 0.68, 0.61 |
-| Turn-on against turn-off (project row) | at most 25 ps | 5.83 / 15.2 / 0.52 |
+| Slowest slice turn-on against slowest slice turn-off, input to the VCSEL current at mid-step (project row) | at most 25 ps | 5.83 / 15.2 / 0.52 |
 | Spread of X, Y and Z (project row) | at most 15 ps | 4.06 / 7.91 / 7.04 |
 | Lowest cascode source (project row) | at least 0.25 V | 0.3068 / 0.2733 / 0.3292 |
 | Cascode Vds less Vdsat at the top symbol (project row) | at least 0.05 V | 0.2528 / 0.1504 / 0.3374 |
